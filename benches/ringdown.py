@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+"""Ring-down bench: a 100 uA, 20 ps current pulse into the trimmed resonator 20 ns after wake-up."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from gustel import measure, spice  # noqa: E402
+from gustel.macro import Macro, print_figures  # noqa: E402
+
+RELEASE = 2e-9
+PULSE_AFTER = 20e-9
+EARLY = 40e-9
+LATE = 200e-9
+STOP = RELEASE + LATE + 10e-9
+PULSE_AMPS = 100e-6
+FLOOR_STEP = 6e-12
+
+
+def pulse(amps):
+    return f"[ 0 {amps} {RELEASE + PULSE_AFTER} 1p 1p 20p ]"
+
+
+def main():
+    macro = Macro()
+    _, result = macro.trim()
+    fc, qc = result.fc, result.qc
+    centre = macro.figures_at(fc, qc)["centre"]
+
+    # pulse and quiet runs on one grid, then a quiet run on a finer grid for the floor
+    sources = [
+        f"vpd pdsrc 0 pulse({macro.vdd} 0 {RELEASE} 100p 100p 1 2)",
+        "vemf emf 0 0",
+        f"iprobe ln lp pulse(0 {PULSE_AMPS} {RELEASE + PULSE_AFTER} 1p 1p 20p)",
+    ]
+    control = [
+        "save outp outn",
+        "{tran}",
+        "wrdata pulse.txt v(outp,outn)",
+        f"alter @iprobe[pulse] = {pulse(0)}",
+        "{tran}",
+        "wrdata quiet.txt v(outp,outn)",
+        f"tran 1p {STOP} 0 {FLOOR_STEP}",
+        "wrdata finer.txt v(outp,outn)",
+    ]
+    macro.session.run(macro.transient_body(fc, qc, sources, control, STOP), name="ringdown")
+
+    folder = macro.session.folder
+    runs = {name: spice.read_table(folder / f"{name}.txt") for name in ("pulse", "quiet", "finer")}
+    step = 1 / (centre * 32)
+    grid = np.arange(0, STOP, step)
+    wave = {name: np.interp(grid, run["time"], run["v(outp,outn)"]) for name, run in runs.items()}
+
+    times, response = measure.envelope(grid, wave["pulse"] - wave["quiet"], centre)
+    _, numerical = measure.envelope(grid, wave["quiet"] - wave["finer"], centre)
+    early = measure.value_at(times, response, RELEASE + EARLY)
+    late = measure.value_at(times, response, RELEASE + LATE)
+    window = (times >= RELEASE + EARLY) & (times <= RELEASE + LATE)
+    floor = float(np.max(numerical[window]))
+
+    print_figures({
+        "ratio": late / early,
+        "floor": floor,
+        "envelope_40ns_v": early,
+        "envelope_200ns_v": late,
+        **macro.context(fc, qc, centre),
+    })
+    if early < 100 * floor:
+        print(f"ringdown: envelope at 40 ns ({early:.3g} V) is under 100 times the numerical floor ({floor:.3g} V)")
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+"""Trim bench: frequency and Q trim, then the response, power and noise at the trimmed codes."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from gustel import measure, spice  # noqa: E402
+from gustel.macro import Macro, code_lines, print_figures  # noqa: E402
+
+
+def power(macro, fc, qc):
+    """Supply power from a quiet transient, averaged once the bias has settled."""
+    body = macro.transient_body(fc, qc, ["vpd pdsrc 0 0", "vemf emf 0 0", "iprobe ln lp 0"], [
+        "tran 10p 40n",
+        "meas tran supply_a avg i(vsupply) from=30n to=40n",
+        "let power_mw = -supply_a * {} * 1000".format(macro.vdd),
+        'echo "power_mw = $&power_mw"',
+    ], stop="40n")
+    text = macro.session.run(body, name="power")
+    return spice.values(text)["power_mw"]
+
+
+def noise_figure(macro, fc, qc, centre):
+    body = macro.body(macro.ac_sources(), [
+        *code_lines(fc, qc, macro.vdd),
+        f"noise v(outp,outn) vemf lin 1 {centre} {centre}",
+        "setplot noise1",
+        "let density = inoise_spectrum",
+        'echo "input_noise = $&density"',
+    ])
+    text = macro.session.run(body, name="noise")
+    density = spice.values(text)["input_noise"]
+    return measure.noise_figure(density, 100.0, macro.temp)
+
+
+def main():
+    macro = Macro()
+    search, result = macro.trim()
+    fc, qc = result.fc, result.qc
+    figures = macro.figures_at(fc, qc)
+
+    # neighbours for the step sizes and the stability margin
+    around = search.points([(code, qc) for code in (fc - 1, fc + 1) if 0 <= code <= 31]
+                           + [(fc, code) for code in (qc - 1, qc + 1, 0, 63) if 0 <= code <= 63])
+    here = result.point
+    centre_steps = [abs(point.centre - here.centre) for (code, q), point in around.items()
+                    if q == qc and code != fc and point is not None]
+    width_steps = [abs(point.bandwidth - here.bandwidth) for (code, q), point in around.items()
+                   if code == fc and q in (qc - 1, qc + 1) and point is not None and point.stable]
+    unstable = search.first_unstable(fc, qc)
+    margin = (unstable if unstable is not None else 64) - qc
+    zero = search.points([(fc, 0)])[(fc, 0)]
+    top = search.points([(fc, 63)])[(fc, 63)]
+
+    print_figures({
+        "bw_mhz": figures["bandwidth"] / 1e6,
+        "gain_db": figures["gain_db"],
+        "rejection_db": figures["rejection_db"],
+        "power_mw": power(macro, fc, qc),
+        "nf_db": noise_figure(macro, fc, qc, figures["centre"]),
+        "osc_margin_codes": margin,
+        "bw_code0_mhz": zero.bandwidth if zero else None,
+        "bw_code63_mhz": (top.bandwidth if top.stable else -top.bandwidth) if top else None,
+        "freq_step_mhz": max(centre_steps) if centre_steps else None,
+        "q_step_mhz": max(width_steps) if width_steps else None,
+        "trim_passes": result.passes,
+        "trim_cycled": int(result.cycled),
+        **macro.context(fc, qc, figures["centre"]),
+    })
+    if top is not None and not top.stable:
+        print("note: bw_code63_mhz is negative because Q code 63 oscillates; its magnitude is the AC width")
+    print("note: nf_db is an estimate from .noise; ngspice devices are silent in transient")
+    if unstable is None:
+        print("note: no Q code up to 63 oscillates at the trimmed frequency code")
+
+
+if __name__ == "__main__":
+    main()

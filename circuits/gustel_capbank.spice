@@ -1,0 +1,170 @@
+* gustel_capbank: 5-bit switched MIM bank on the tank nodes
+.subckt gustel_capbank lp ln fc4 fc3 fc2 fc1 fc0 pd vdd vss
+
+* fixed capacitance, re-centred at macro assembly
+* 1.94 pF a side as four 485 fF plates, which share the 55 mohm contact
+* resistance of the MIM model and keep its loss at 6 uS differential
+xcfixp lp vss cap_cmim w=17.93u l=17.93u m=4
+xcfixn ln vss cap_cmim w=17.93u l=17.93u m=4
+
+* power-down inverse
+* minimum devices, doubled so that two are off in either state
+xpdbp1 pdb_s1 pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xpdbp2 pdb pd pdb_s1 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xpdbn2 pdb pd pdb_s2 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xpdbn1 pdb_s2 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* Each bit drives the lp and ln switches from one gate node and one pull-up
+* node. Keep them single nodes in layout, because the differential swing
+* cancels there and the drivers then add no loss.
+*
+* The pull-ups hang from lp and ln rather than from vdd. Seen through the
+* plate they lose about a sixth of what the same pull-up to vdd would, and
+* they still hold an off drain at the tank bias.
+*
+* Switch widths follow the plates, except that bits 0 to 2 are narrowed to
+* make up for their fixed drain parasitics, so every bit adds a binary
+* share of the capacitance step.
+
+* bit 4
+* clear4 = not (fc4 or pd), minimum devices
+xclear4p1 clear4_s1 pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xclear4p2 clear4_s2 pd clear4_s1 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xclear4p3 clear4 fc4 clear4_s2 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xclear4n1 clear4 fc4 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xclear4n2 clear4 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* gate4 = fc4 and not pd, 3 um stack charges 2 x 392 um of gate in 14 ns
+xgate4p1 gate4_s1 pd vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xgate4p2 gate4_s2 pd gate4_s1 vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xgate4p3 gate4 clear4 gate4_s2 vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xgate4n1 gate4 clear4 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xgate4n2 gate4 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* pullupb4 = fc4 or pd, minimum devices
+xpullup4p1 pullupb4 clear4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xpullup4p2 pullupb4 pdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xpullup4n1 pullupb4 clear4 pullupb4_s vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xpullup4n2 pullupb4_s pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* 480 fF plate
+xcap4p lp drainp4 cap_cmim w=17.84u l=17.84u
+xcap4n ln drainn4 cap_cmim w=17.84u l=17.84u
+* 98 x 4.00 um, 1.8 ohm against 136 ohm of reactance
+* sets the 0.1 mS bank loss at code 31
+xsw4p drainp4 gate4 vss vss sg13_lv_nmos w=392u l=0.13u ng=98 ad=74.48p as=75.68p pd=429.24u ps=437.84u
+xsw4n drainn4 gate4 vss vss sg13_lv_nmos w=392u l=0.13u ng=98 ad=74.48p as=75.68p pd=429.24u ps=437.84u
+* 0.6/0.3 um lifts the drain in 29 ns
+xpu4p drainp4 pullupb4 lp vdd sg13_lv_pmos w=0.6u l=0.3u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xpu4n drainn4 pullupb4 ln vdd sg13_lv_pmos w=0.6u l=0.3u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+
+* bit 3
+* clear3 = not (fc3 or pd), minimum devices
+xclear3p1 clear3_s1 pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xclear3p2 clear3_s2 pd clear3_s1 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xclear3p3 clear3 fc3 clear3_s2 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xclear3n1 clear3 fc3 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xclear3n2 clear3 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* gate3 = fc3 and not pd, 1.5 um stack charges 2 x 195 um of gate in 14 ns
+xgate3p1 gate3_s1 pd vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xgate3p2 gate3_s2 pd gate3_s1 vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xgate3p3 gate3 clear3 gate3_s2 vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
+xgate3n1 gate3 clear3 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xgate3n2 gate3 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* pullupb3 = fc3 or pd, minimum devices
+xpullup3p1 pullupb3 clear3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xpullup3p2 pullupb3 pdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xpullup3n1 pullupb3 clear3 pullupb3_s vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xpullup3n2 pullupb3_s pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* 240 fF plate
+xcap3p lp drainp3 cap_cmim w=12.6u l=12.6u
+xcap3n ln drainn3 cap_cmim w=12.6u l=12.6u
+* 48 x 4.07 um, 3.6 ohm against 272 ohm of reactance
+xsw3p drainp3 gate3 vss vss sg13_lv_nmos w=195.36u l=0.13u ng=48 ad=37.1184p as=38.3394p pd=213.6u ps=222.34u
+xsw3n drainn3 gate3 vss vss sg13_lv_nmos w=195.36u l=0.13u ng=48 ad=37.1184p as=38.3394p pd=213.6u ps=222.34u
+* 0.3/0.3 um lifts the drain in 27 ns
+xpu3p drainp3 pullupb3 lp vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xpu3n drainn3 pullupb3 ln vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* bit 2
+* clear2 = not (fc2 or pd), minimum devices
+xclear2p1 clear2_s1 pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xclear2p2 clear2_s2 pd clear2_s1 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xclear2p3 clear2 fc2 clear2_s2 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xclear2n1 clear2 fc2 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xclear2n2 clear2 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* gate2 = fc2 and not pd, minimum stack
+xgate2p1 gate2_s1 pd vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xgate2p2 gate2_s2 pd gate2_s1 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xgate2p3 gate2 clear2 gate2_s2 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xgate2n1 gate2 clear2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xgate2n2 gate2 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* pullupb2 = fc2 or pd, minimum devices
+xpullup2p1 pullupb2 clear2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xpullup2p2 pullupb2 pdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xpullup2n1 pullupb2 clear2 pullupb2_s vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xpullup2n2 pullupb2_s pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* 120 fF plate
+xcap2p lp drainp2 cap_cmim w=8.89u l=8.89u
+xcap2n ln drainn2 cap_cmim w=8.89u l=8.89u
+* 24 x 3.90 um, 7.5 ohm against 544 ohm of reactance
+xsw2p drainp2 gate2 vss vss sg13_lv_nmos w=93.6u l=0.13u ng=24 ad=17.784p as=18.954p pd=102.72u ps=111.12u
+xsw2n drainn2 gate2 vss vss sg13_lv_nmos w=93.6u l=0.13u ng=24 ad=17.784p as=18.954p pd=102.72u ps=111.12u
+* 0.3/0.4 um lifts the drain in 17 ns
+xpu2p drainp2 pullupb2 lp vdd sg13_lv_pmos w=0.3u l=0.4u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xpu2n drainn2 pullupb2 ln vdd sg13_lv_pmos w=0.3u l=0.4u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* bit 1
+* clear1 = not (fc1 or pd), minimum devices
+xclear1p1 clear1_s1 pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xclear1p2 clear1_s2 pd clear1_s1 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xclear1p3 clear1 fc1 clear1_s2 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xclear1n1 clear1 fc1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xclear1n2 clear1 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* gate1 = fc1 and not pd, minimum stack
+xgate1p1 gate1_s1 pd vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xgate1p2 gate1_s2 pd gate1_s1 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xgate1p3 gate1 clear1 gate1_s2 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xgate1n1 gate1 clear1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xgate1n2 gate1 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* pullupb1 = fc1 or pd, minimum devices
+xpullup1p1 pullupb1 clear1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xpullup1p2 pullupb1 pdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xpullup1n1 pullupb1 clear1 pullupb1_s vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xpullup1n2 pullupb1_s pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* 60 fF plate
+xcap1p lp drainp1 cap_cmim w=6.27u l=6.27u
+xcap1n ln drainn1 cap_cmim w=6.27u l=6.27u
+* 10 x 4.12 um, 17.1 ohm against 1087 ohm of reactance
+xsw1p drainp1 gate1 vss vss sg13_lv_nmos w=41.2u l=0.13u ng=10 ad=7.828p as=9.064p pd=45u ps=53.84u
+xsw1n drainn1 gate1 vss vss sg13_lv_nmos w=41.2u l=0.13u ng=10 ad=7.828p as=9.064p pd=45u ps=53.84u
+* 0.3/0.6 um lifts the drain in 12 ns
+xpu1p drainp1 pullupb1 lp vdd sg13_lv_pmos w=0.3u l=0.6u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xpu1n drainn1 pullupb1 ln vdd sg13_lv_pmos w=0.3u l=0.6u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* bit 0
+* clear0 = not (fc0 or pd), minimum devices
+xclear0p1 clear0_s1 pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xclear0p2 clear0_s2 pd clear0_s1 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xclear0p3 clear0 fc0 clear0_s2 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xclear0n1 clear0 fc0 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xclear0n2 clear0 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* gate0 = fc0 and not pd, minimum stack
+xgate0p1 gate0_s1 pd vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xgate0p2 gate0_s2 pd gate0_s1 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xgate0p3 gate0 clear0 gate0_s2 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xgate0n1 gate0 clear0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xgate0n2 gate0 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* pullupb0 = fc0 or pd, minimum devices
+xpullup0p1 pullupb0 clear0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xpullup0p2 pullupb0 pdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xpullup0n1 pullupb0 clear0 pullupb0_s vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xpullup0n2 pullupb0_s pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* 30 fF plate
+xcap0p lp drainp0 cap_cmim w=4.42u l=4.42u
+xcap0n ln drainn0 cap_cmim w=4.42u l=4.42u
+* 4 x 4.11 um, 42.9 ohm against 2174 ohm of reactance
+xsw0p drainp0 gate0 vss vss sg13_lv_nmos w=16.44u l=0.13u ng=4 ad=3.1236p as=4.3566p pd=17.96u ps=26.78u
+xsw0n drainn0 gate0 vss vss sg13_lv_nmos w=16.44u l=0.13u ng=4 ad=3.1236p as=4.3566p pd=17.96u ps=26.78u
+* 0.3/0.6 um lifts the drain in 6 ns
+xpu0p drainp0 pullupb0 lp vdd sg13_lv_pmos w=0.3u l=0.6u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xpu0n drainn0 pullupb0 ln vdd sg13_lv_pmos w=0.3u l=0.6u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+.ends gustel_capbank

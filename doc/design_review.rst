@@ -1,0 +1,105 @@
+Design review findings
+======================
+
+The plan was reviewed once before any circuit was designed, by reading and hand calculation
+against the requirements and the plan. The table keeps each finding, its fix in the design and
+the test or run that covers it. "Covered" is written only where that test or run exists in the
+project and was run; the last column names it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR-1
+     - high
+     - A 1.4 mS base pair becomes 1.75 mS at fast_cold against 2.20 mS of coil loss. With the
+       followers' negative input conductance, code 0 is already 34 to 50 MHz wide and the trim
+       cannot widen the passband. The bank, input-pair and pull-up losses also break the code-63
+       margin at slow_hot.
+     - Every loss has a budget line. Base about 1.15 mS, LSB about 58 uS, code 63 about 4.8 mS,
+       code 0 at least 75 MHz wide at fast_cold.
+     - PENDING
+   * - DR-2
+     - high
+     - An AC analysis shows a net negative conductance as a passband too, so an oscillating
+       filter would report a good centre and bandwidth.
+     - The trim reads the sign of the net conductance from the real part of the lp-ln
+       impedance at the centre and rejects unstable codes, code 0 included. The trim bench
+       prints osc_margin_codes.
+     - PENDING
+   * - DR-3
+     - high
+     - lp and ln stay at vdd in power-down, so each sink or tail with its gate at vss holds the
+       supply alone. At ff and 85 C the follower sinks and base tail leak 1.2 to 2 uA.
+     - Every vdd-to-vss path passes two off devices in power-down: a pd PMOS header in each
+       follower drain, a pd-gated enable on every Q cell, series switches in the bias branches.
+     - PENDING
+   * - DR-4
+     - high
+     - With the ibias pin opened in power-down, an ideal bench current source has nowhere to go
+       and either shows in the supply current or dumps charge at wake-up.
+     - The benches model the reference as a PMOS mirror on its own always-on supply, supply
+       current is taken from vdd alone, and the power-down deck fails when the pin leaves the
+       rails. The wake-up bench prints the tail overshoot.
+     - PENDING
+   * - DR-5
+     - high
+     - With the codes held, the net conductance moves about 17 uS/K. A filter trimmed at 27 C
+       oscillates after about 30 K of cooling and is 130 to 170 MHz wide after 58 K of heating.
+       No row sees this because every bench retrims at its own corner.
+     - A recorded bench trims at typical, holds the codes and wakes at -20 C and 85 C at ss and
+       ff, and the datasheet states the drift allowed between trims.
+     - Open: the drift bench is not built yet.
+   * - DR-6
+     - medium
+     - The ring-down envelope 20 ns after the pulse is about 32 uV, so at default tolerances the
+       ratio at 200 ns is set by the simulator's error.
+     - Pulse and quiet runs in one session on one time grid, vntol of 1 nV, and a measured
+       numerical floor that fails the bench when the 40 ns envelope is under 100 times it.
+     - PENDING
+   * - DR-7
+     - medium
+     - Gear integration at a 10 ps step adds about 40 uS of numerical loss, so a tank that does
+       not decay reads a ring-down ratio of 0.12 and the wake-up amplitude reads low.
+     - Trapezoidal integration with a step cap of 8 ps in every RF transient bench.
+     - tests/test_rlc.py: an ideal Q = 40 resonator under the benches' settings holds amplitude
+       within 0.2 dB of AC, frequency within 3 MHz and decay within 3%. Gear at 10 ps misses the
+       amplitude by 1.9 dB and the decay by 4.3% on the same circuit (run once by hand).
+   * - DR-8
+     - high
+     - Bandwidth magnifies any error in the negative conductance four to five times, so a model
+       fitted block by block misses the bank and input-pair losses by 20 to 50%.
+     - The model takes its small-signal resonator from AC runs of the assembled resonator at each
+       corner around the trimmed codes.
+     - Open: the model and its fit are not built yet.
+   * - DR-9
+     - medium
+     - The bank closed only within 15 fF a side, leaving out the coil's series loss and the Q
+       code's gate capacitance.
+     - LSB MIM of 30 fF a side, about 310 MHz of range, a step of at most 12.5 MHz at the trimmed
+       code, fixed MIM re-centred on the assembled macro.
+     - PENDING
+   * - DR-10
+     - low
+     - With the array at gm/Id near 12 the in-band P1dB lands near -33 dBm.
+     - Cells at gm/Id near 9.
+     - Open: p1db_dbm comes from the model, which is not built yet.
+   * - DR-11
+     - low
+     - With both codes near their decision points, "repeat until neither code moves" can cycle
+       forever.
+     - At most four passes; a repeated pair takes the pair of its 2 x 2 neighbourhood with most
+       margin to both rows.
+     - tests/test_trim.py: a synthetic filter whose codes chase each other ends in three passes on
+       the best pair of its neighbourhood.
+   * - DR-12
+     - low
+     - Degenerated bits 1 and 0 at gm R of 1 and 3 grow less than plain units at fast_cold, so
+       the step at every code 4k-1 to 4k is 1.5 LSB.
+     - gm R at most 0.5 in bits 1 and 0, and a step budget of 10 MHz at any corner.
+     - PENDING

@@ -1,0 +1,1 @@
+"""Measurement, trim and simulation helpers for the Gustel filter."""

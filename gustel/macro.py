@@ -1,0 +1,152 @@
+"""The assembled filter on its bench fixture: AC points, the trim and the shared transient set-up."""
+
+import math
+import re
+
+import numpy as np
+
+from . import measure, spice
+from .trim import Point, Trim
+
+FIXTURE = spice.ROOT / "benches" / "fixture.spice"
+SWEEP = (1.9e9, 3.0e9)
+FINE_POINTS = 276
+PROBE_POINTS = 56
+ROW_CENTRE = 2440.0
+ROW_BANDWIDTH = 60.0
+
+# -45 dBm available from 100 ohm: EMF amplitude sqrt(8 R P)
+TONE_DBM = -45.0
+SOURCE_OHMS = 100.0
+TONE_EMF = math.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (TONE_DBM / 10))
+
+
+def bits(code, width):
+    return [(code >> bit) & 1 for bit in reversed(range(width))]
+
+
+def code_lines(fc, qc, vdd):
+    """alter lines that set both codes on the fixture's pin sources."""
+    lines = [f"alter vfc{4 - index} dc={vdd * bit}" for index, bit in enumerate(bits(fc, 5))]
+    lines += [f"alter vqc{5 - index} dc={vdd * bit}" for index, bit in enumerate(bits(qc, 6))]
+    return lines
+
+
+def count_devices(session):
+    """MOS instances in the cells and the macro top, as a sign that transistors were simulated."""
+    text = session.cells.read_text() + (spice.ROOT / "circuits" / "gustel.spice").read_text()
+    return len(re.findall(r"^\s*x\S*\s.*\bsg13_lv_[np]mos\b", text, re.M | re.I))
+
+
+class Macro:
+    def __init__(self, session=None):
+        self.session = session or spice.Session()
+        self.vdd = spice.supply(self.session.corner)
+        self.temp = spice.temperature(self.session.corner)
+        self.responses = {}
+        self.batches = 0
+
+    def body(self, sources, control):
+        return "\n".join([
+            ".param fcode=0 qcode=0",
+            f".include {FIXTURE}",
+            *sources,
+            ".control",
+            "set wr_vecnames",
+            "set wr_singlescale",
+            *control,
+            ".endc",
+        ])
+
+    def ac_sources(self):
+        return ["vpd pdsrc 0 0", "vemf emf 0 dc 0 ac 1", "iprobe ln lp dc 0 ac 0"]
+
+    def evaluate(self, pairs):
+        """AC response and sign test at each (fc, qc), one ngspice session for the batch."""
+        self.batches += 1
+        folder = self.session.folder
+        control = []
+        for fc, qc in pairs:
+            tag = f"{fc}_{qc}"
+            control += code_lines(fc, qc, self.vdd)
+            control += [
+                "alter @vemf[acmag]=1", "alter @iprobe[acmag]=0",
+                f"ac lin {FINE_POINTS} {SWEEP[0]} {SWEEP[1]}",
+                "let pins = v(outp,outn) / v(inp,inn)",
+                "let source = v(outp,outn) / v(emf)",
+                f"wrdata ac_{tag}.txt mag(pins) mag(source)",
+                "alter @vemf[acmag]=0", "alter @iprobe[acmag]=1",
+                f"ac lin {PROBE_POINTS} {SWEEP[0]} {SWEEP[1]}",
+                "let z = v(lp,ln)",
+                f"wrdata z_{tag}.txt real(z) imag(z)",
+            ]
+        self.session.run(self.body(self.ac_sources(), control), name=f"ac{self.batches}")
+        found = {}
+        for fc, qc in pairs:
+            found[(fc, qc)] = self.read_point(fc, qc)
+        return found
+
+    def read_point(self, fc, qc):
+        folder = self.session.folder
+        ac = spice.read_table(folder / f"ac_{fc}_{qc}.txt")
+        probe = spice.read_table(folder / f"z_{fc}_{qc}.txt")
+        self.responses[(fc, qc)] = ac
+        try:
+            centre, bandwidth, _ = measure.passband(ac["frequency"], ac["mag(pins)"])
+        except measure.MeasurementError:
+            return None
+        impedance = complex(np.interp(centre, probe["frequency"], probe["real(z)"]),
+                            np.interp(centre, probe["frequency"], probe["imag(z)"]))
+        return Point(fc, qc, centre / 1e6, bandwidth / 1e6, measure.is_stable(impedance))
+
+    def trim(self):
+        search = Trim(self.evaluate, centre=ROW_CENTRE, bandwidth=ROW_BANDWIDTH)
+        return search, search.run()
+
+    def figures_at(self, fc, qc):
+        """Centre gain, rejection at 200 MHz and the source-referred gain at the centre."""
+        ac = self.responses[(fc, qc)]
+        freq = ac["frequency"]
+        centre, bandwidth, _ = measure.passband(freq, ac["mag(pins)"])
+        return {
+            "centre": centre,
+            "bandwidth": bandwidth,
+            "gain_db": measure.gain_at(freq, ac["mag(pins)"], centre),
+            "source_gain_db": measure.gain_at(freq, ac["mag(source)"], centre),
+            "rejection_db": measure.rejection(freq, ac["mag(pins)"], centre, 200e6),
+        }
+
+    def context(self, fc, qc, centre):
+        """Figures every bench prints beside its own: where it trimmed and what it simulated."""
+        return {
+            "center_mhz": centre / 1e6,
+            "fcode": fc,
+            "qcode": qc,
+            "corner_temp_c": self.temp,
+            "corner_vdd": self.vdd,
+            "mos_devices": count_devices(self.session),
+        }
+
+    def transient_body(self, fc, qc, sources, control, stop, step=None):
+        """A transient deck body at fixed codes under the RF transient settings."""
+        step = step or spice.MAX_STEP
+        fixed = [f".param fcode={fc} qcode={qc}", spice.TRANSIENT_OPTIONS]
+        return "\n".join([
+            *fixed,
+            f".include {FIXTURE}",
+            *sources,
+            ".control",
+            "set wr_vecnames",
+            "set wr_singlescale",
+            *[line.replace("{tran}", f"tran 1p {stop} 0 {step}") for line in control],
+            ".endc",
+        ])
+
+
+def print_figures(figures):
+    """name = value lines; a figure that could not be measured is named in a note instead."""
+    for name, value in figures.items():
+        if value is None or not math.isfinite(value):
+            print(f"note: {name} could not be measured")
+        else:
+            print(f"{name} = {value:.6g}")

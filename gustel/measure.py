@@ -1,0 +1,153 @@
+"""Passband, envelope and noise measurements on ngspice output."""
+
+import math
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+HALF_POWER_DB = 10 * math.log10(2)
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _check_sweep(x, y, what):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or len(x) < 5:
+        raise MeasurementError(f"{what}: need two equal vectors of at least 5 points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasurementError(f"{what}: non-finite values")
+    if np.any(np.diff(x) <= 0):
+        raise MeasurementError(f"{what}: the sweep must rise strictly")
+    return x, y
+
+
+def to_db(magnitude):
+    magnitude = np.asarray(magnitude, dtype=float)
+    if np.any(magnitude <= 0):
+        raise MeasurementError("magnitude must be positive")
+    return 20 * np.log10(magnitude)
+
+
+def _crossing(x, y, level, start, step):
+    """First x where y falls through level, walking from start by step."""
+    index = start
+    while 0 <= index + step < len(x):
+        nxt = index + step
+        if y[nxt] < level <= y[index]:
+            share = (y[index] - level) / (y[index] - y[nxt])
+            return x[index] + share * (x[nxt] - x[index])
+        index = nxt
+    return None
+
+
+def passband(freq, magnitude):
+    """Centre (midpoint of the -3 dB edges), bandwidth and peak gain of a bandpass response.
+
+    Returns (centre, bandwidth, peak_db) in the units of freq and dB.
+    """
+    freq, magnitude = _check_sweep(freq, magnitude, "passband")
+    gain = to_db(magnitude)
+    peak = int(np.argmax(gain))
+    if peak == 0 or peak == len(gain) - 1:
+        raise MeasurementError("passband: the peak lies on the end of the sweep")
+
+    # parabola through the top three points
+    left, middle, right = gain[peak - 1:peak + 2]
+    curve = left - 2 * middle + right
+    peak_db = middle - (right - left) ** 2 / (8 * curve) if curve < 0 else middle
+
+    level = peak_db - HALF_POWER_DB
+    lower = _crossing(freq, gain, level, peak, -1)
+    upper = _crossing(freq, gain, level, peak, +1)
+    if lower is None or upper is None:
+        raise MeasurementError("passband: a -3 dB edge lies outside the sweep")
+    return (lower + upper) / 2, upper - lower, peak_db
+
+
+def gain_at(freq, magnitude, at):
+    """Gain in dB at one frequency, interpolated in dB."""
+    freq, magnitude = _check_sweep(freq, magnitude, "gain_at")
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasurementError(f"gain_at: {at} lies outside the sweep")
+    return float(np.interp(at, freq, to_db(magnitude)))
+
+
+def rejection(freq, magnitude, centre, offset):
+    """Centre gain over the gain at centre +- offset, on the worse side, in dB."""
+    inside = gain_at(freq, magnitude, centre)
+    worse = max(gain_at(freq, magnitude, centre - offset), gain_at(freq, magnitude, centre + offset))
+    return inside - worse
+
+
+def is_stable(impedance):
+    """Sign test on a resonator's impedance across lp-ln at its centre.
+
+    A net positive conductance gives a real part above zero. A net negative one shows the same
+    magnitude peak in an AC analysis but its real part is negative.
+    """
+    impedance = complex(impedance)
+    if not math.isfinite(impedance.real) or not math.isfinite(impedance.imag) or impedance == 0:
+        raise MeasurementError("is_stable: no impedance")
+    return impedance.real > 0
+
+
+def uniform(time, signal, step):
+    """Resample a transient onto a uniform grid of the given step."""
+    time, signal = _check_sweep(time, signal, "uniform")
+    grid = np.arange(time[0], time[-1], step)
+    return grid, np.interp(grid, time, signal)
+
+
+def envelope(time, signal, frequency, per_period=32):
+    """Magnitude of a sliding one-period DFT at frequency (the amplitude of a tone there).
+
+    Returns (times, amplitude), each amplitude taken over the period that ends at its time.
+    """
+    if frequency <= 0:
+        raise MeasurementError("envelope: frequency must be positive")
+    period = 1 / frequency
+    grid, sampled = uniform(time, signal, period / per_period)
+    if len(grid) <= per_period:
+        raise MeasurementError("envelope: the record is shorter than one period")
+    turn = np.exp(-2j * np.pi * frequency * grid)
+    running = np.concatenate([[0], np.cumsum(sampled * turn)])
+    window = running[per_period:] - running[:-per_period]
+    amplitude = 2 * np.abs(window) / per_period
+    return grid[per_period - 1:], amplitude
+
+
+def value_at(time, amplitude, at):
+    time, amplitude = _check_sweep(time, amplitude, "value_at")
+    if not time[0] <= at <= time[-1]:
+        raise MeasurementError(f"value_at: {at} lies outside the record")
+    return float(np.interp(at, time, amplitude))
+
+
+def settle_time(time, amplitude, start, settled, within_db=1.0):
+    """Time from start until the amplitude stays within +-within_db of settled."""
+    time, amplitude = _check_sweep(time, amplitude, "settle_time")
+    if settled <= 0:
+        raise MeasurementError("settle_time: settled amplitude must be positive")
+    low = settled * 10 ** (-within_db / 20)
+    high = settled * 10 ** (within_db / 20)
+    after = time >= start
+    outside = after & ((amplitude < low) | (amplitude > high))
+    if not np.any(after):
+        raise MeasurementError("settle_time: the record ends before start")
+    if outside[-1]:
+        raise MeasurementError("settle_time: the amplitude has not settled by the end of the record")
+    if not np.any(outside):
+        return 0.0
+    last = int(np.nonzero(outside)[0][-1])
+    return float(time[last + 1] - start)
+
+
+def noise_figure(input_noise, resistance, temp_celsius):
+    """Noise figure in dB from the input-referred noise density (V/sqrt(Hz)) of a source of that resistance."""
+    if input_noise <= 0 or resistance <= 0 or not math.isfinite(input_noise):
+        raise MeasurementError("noise_figure: need a positive noise density and resistance")
+    source = 4 * BOLTZMANN * (temp_celsius + 273.15) * resistance
+    return 10 * math.log10(input_noise ** 2 / source)

@@ -1,0 +1,185 @@
+"""Running ngspice on Gustel decks and reading what it writes."""
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "gustel.limits.toml"
+LEAVES = ["gustel_bias", "gustel_gm", "gustel_coil", "gustel_capbank", "gustel_qarray", "gustel_buffer"]
+MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
+
+_FATAL = re.compile(
+    r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|interrupted due to error|timestep too small"
+    r"|unable to find definition|unknown model type|could not find a valid modelname|no such command"
+    r"|too (few|many) parameters for subcircuit|unable to open input file",
+    re.I | re.M,
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_settings(name):
+    """The corner of that name from the locked limits file."""
+    corners = tomllib.loads(LIMITS.read_text())["corner"]
+    for corner in corners:
+        if corner["name"] == name:
+            return corner
+    raise SimulationError(f"no corner named {name!r} in {LIMITS.name}")
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER") or "typical"
+
+
+def header_text(name):
+    """Models, temperature and supply of a corner, for runs outside signoff."""
+    corner = corner_settings(name)
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MODELS
+    res = {"wcs": "res_wcs", "bcs": "res_bcs"}.get(corner.get("res"), "res_typ")
+    cap = {"wcs": "cap_wcs", "bcs": "cap_bcs"}.get(corner.get("cap"), "cap_typ")
+    return "\n".join([
+        f"* {name}",
+        f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
+        f".lib {models}/cornerRES.lib {res}",
+        f".lib {models}/cornerCAP.lib {cap}",
+        ".option seed=1",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+        "",
+    ])
+
+
+def supply(name=None):
+    if os.environ.get("SIGNOFF_VDD"):
+        return float(os.environ["SIGNOFF_VDD"])
+    return float(corner_settings(name or corner_name())["vdd"])
+
+
+def temperature(name=None):
+    if os.environ.get("SIGNOFF_TEMP"):
+        return float(os.environ["SIGNOFF_TEMP"])
+    return float(corner_settings(name or corner_name())["temp"])
+
+
+def _init_lines():
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
+    return "\n".join(lines) + "\n"
+
+
+def environment(folder):
+    """Signoff's start-up file where it set one, else our own with the kit's OSDI models."""
+    env = dict(os.environ)
+    if not env.get("SPICE_USERINIT_DIR"):
+        (Path(folder) / ".spiceinit").write_text(_init_lines())
+        env["SPICE_USERINIT_DIR"] = str(folder)
+    return env
+
+
+class Session:
+    """One run folder. Under signoff it takes the header and cells that signoff wrote."""
+
+    def __init__(self, folder=None, corner=None):
+        self.folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run")
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.corner = corner or corner_name()
+        if os.environ.get("SIGNOFF_HEADER") and corner is None:
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+        else:
+            self.header = self.folder / "header.spice"
+            self.header.write_text(header_text(self.corner))
+        if os.environ.get("SIGNOFF_NETLIST"):
+            self.cells = Path(os.environ["SIGNOFF_NETLIST"])
+        else:
+            self.cells = self.folder / "cells.spice"
+            self.cells.write_text("".join((ROOT / "circuits" / f"{leaf}.spice").read_text() for leaf in LEAVES))
+        self.count = 0
+
+    def environment(self):
+        return environment(self.folder)
+
+    def deck(self, body, title="gustel run"):
+        """The full deck text: header, leaf cells, macro top, then the body."""
+        return "\n".join([
+            f"* {title}",
+            f".include {self.header}",
+            f".include {self.cells}",
+            f".include {ROOT / 'circuits' / 'gustel.spice'}",
+            body,
+            ".end",
+            "",
+        ])
+
+    def run(self, body, name="run", title="gustel run", timeout=3600):
+        """Run a deck body; raise on any simulator error. Returns the log text."""
+        self.count += 1
+        return run_deck(self.deck(body, title), self.folder, name, self.environment(), timeout)
+
+
+def run_deck(text, folder, name="run", env=None, timeout=3600):
+    """Run a whole deck in folder with ngspice; raise on any simulator error. Returns the log text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    if env is None:
+        env = dict(os.environ)
+        (folder / ".spiceinit").write_text("set num_threads=1\n")
+        env["SPICE_USERINIT_DIR"] = str(folder)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"ngspice ran past {timeout} s on {deck}") from error
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    found = [line.strip() for line in text.splitlines() if _FATAL.search(line)]
+    if done.returncode != 0 or found:
+        detail = "; ".join(found[:3]) or f"exit code {done.returncode}"
+        raise SimulationError(f"ngspice failed on {deck}: {detail}")
+    return text
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"missing output {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise SimulationError(f"empty output {path}")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise SimulationError(f"garbled output {path}: {error}") from error
+    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise SimulationError(f"garbled output {path}")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def values(text):
+    """name = number lines of a log, the last of each name."""
+    found = {}
+    for match in re.finditer(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.M):
+        try:
+            found[match[1].lower()] = float(match[2])
+        except ValueError:
+            continue
+    return found
+
+
+# Transient settings of every RF transient bench. Gear at 10 ps damps the tank by about
+# 40 uS, so we integrate trapezoidally with the step capped at 8 ps; tests/test_rlc.py holds an
+# ideal Q = 40 resonator to these settings.
+TRANSIENT_OPTIONS = ".options method=trap reltol=1e-4 vntol=1n abstol=1e-15 chgtol=1e-18"
+MAX_STEP = 8e-12
