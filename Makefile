@@ -6,17 +6,21 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all trim test unit signoff blocks plots clean
+.PHONY: all setup trim test unit signoff blocks plots clean
 
 all: trim
 
+# Python packages the benches and tests import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
+
 # main job: the trim at one corner, outside signoff
-trim:
+trim: setup
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/trim.py
 
 test: unit signoff
 
-unit:
+unit: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -33,5 +37,6 @@ clean:
 	rm -rf build
 
 # figures for the datasheet
-plots:
+plots: setup
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots.py typical

@@ -23,7 +23,8 @@ project and was run; the last column names it.
        margin at slow_hot.
      - Every loss has a budget line. Base about 1.15 mS, LSB about 58 uS, code 63 about 4.8 mS,
        code 0 at least 75 MHz wide at fast_cold.
-     - PENDING
+     - trim bench at every corner prints bw_code0_mhz and bw_code63_mhz (signoff run signoff/gustel.toml). Code 0 is 96 MHz
+       wide at fast_cold and code 63 oscillates at slow_hot, so the trim has range at both ends.
    * - DR-2
      - high
      - An AC analysis shows a net negative conductance as a passband too, so an oscillating
@@ -31,14 +32,17 @@ project and was run; the last column names it.
      - The trim reads the sign of the net conductance from the real part of the lp-ln
        impedance at the centre and rejects unstable codes, code 0 included. The trim bench
        prints osc_margin_codes.
-     - PENDING
+     - tests/test_measure.py and tests/test_rlc.py test the sign test on stable and unstable
+       resonators; the trim bench prints osc_margin_codes at every corner (8 to 11 codes); the
+       ringdown row.
    * - DR-3
      - high
      - lp and ln stay at vdd in power-down, so each sink or tail with its gate at vss holds the
        supply alone. At ff and 85 C the follower sinks and base tail leak 1.2 to 2 uA.
      - Every vdd-to-vss path passes two off devices in power-down: a pd PMOS header in each
        follower drain, a pd-gated enable on every Q cell, series switches in the bias branches.
-     - PENDING
+     - benches/powerdown.sp at fast_hot with every bit set and every bit clear (signoff run signoff/gustel.toml). The
+       per-block leakage is printed by each block's own self-check deck, not by the macro deck.
    * - DR-4
      - high
      - With the ibias pin opened in power-down, an ideal bench current source has nowhere to go
@@ -46,7 +50,8 @@ project and was run; the last column names it.
      - The benches model the reference as a PMOS mirror on its own always-on supply, supply
        current is taken from vdd alone, and the power-down deck fails when the pin leaves the
        rails. The wake-up bench prints the tail overshoot.
-     - PENDING
+     - benches/powerdown.sp fails when the ibias pin leaves the rails; benches/wakeup.py prints
+       overshoot_pct from a replica on each bias line.
    * - DR-5
      - high
      - With the codes held, the net conductance moves about 17 uS/K. A filter trimmed at 27 C
@@ -61,7 +66,8 @@ project and was run; the last column names it.
        ratio at 200 ns is set by the simulator's error.
      - Pulse and quiet runs in one session on one time grid, vntol of 1 nV, and a measured
        numerical floor that fails the bench when the 40 ns envelope is under 100 times it.
-     - PENDING
+     - benches/ringdown.py prints ratio and floor and exits with an error when the 40 ns
+       envelope is under 100 times the floor.
    * - DR-7
      - medium
      - Gear integration at a 10 ps step adds about 40 uS of numerical loss, so a tank that does
@@ -69,7 +75,8 @@ project and was run; the last column names it.
      - Trapezoidal integration with a step cap of 8 ps in every RF transient bench.
      - tests/test_rlc.py: an ideal Q = 40 resonator under the benches' settings holds amplitude
        within 0.2 dB of AC, frequency within 3 MHz and decay within 3%. Gear at 10 ps misses the
-       amplitude by 1.9 dB and the decay by 4.3% on the same circuit (run once by hand).
+       amplitude by 1.9 dB and the decay by 4.3% on the same circuit (a one-off run of the same
+       test with gear at 10 ps, not kept in the suite).
    * - DR-8
      - high
      - Bandwidth magnifies any error in the negative conductance four to five times, so a model
@@ -83,7 +90,9 @@ project and was run; the last column names it.
        code's gate capacitance.
      - LSB MIM of 30 fF a side, about 310 MHz of range, a step of at most 12.5 MHz at the trimmed
        code, fixed MIM re-centred on the assembled macro.
-     - PENDING
+     - trim bench prints fcode and freq_step_mhz at every corner (signoff run signoff/gustel.toml). The bank gives
+       257 MHz of range rather than 310 MHz (doc/failures.rst), and 2.44 GHz lies at codes 4 to 29
+       over the corners after re-centring.
    * - DR-10
      - low
      - With the array at gm/Id near 12 the in-band P1dB lands near -33 dBm.
@@ -102,4 +111,6 @@ project and was run; the last column names it.
      - Degenerated bits 1 and 0 at gm R of 1 and 3 grow less than plain units at fast_cold, so
        the step at every code 4k-1 to 4k is 1.5 LSB.
      - gm R at most 0.5 in bits 1 and 0, and a step budget of 10 MHz at any corner.
-     - PENDING
+     - trim bench prints q_step_mhz, the largest bandwidth step next to the trimmed Q code, at
+       every corner (signoff run signoff/gustel.toml); benches/blocks/gustel_qarray.sp prints the steps at the bit
+       boundaries.
