@@ -23,7 +23,7 @@ project and was run; the last column names it.
        margin at slow_hot.
      - Every loss has a budget line. Base about 1.15 mS, LSB about 58 uS, code 63 about 4.8 mS,
        code 0 at least 75 MHz wide at fast_cold.
-     - trim bench at every corner prints bw_code0_mhz and bw_code63_mhz (signoff run signoff/gustel.toml). Code 0 is 96 MHz
+     - trim bench at every corner prints bw_code0_mhz and bw_code63_mhz (signoff run signoff/gustel.toml). Code 0 is 95 MHz
        wide at fast_cold and code 63 oscillates at slow_hot, so the trim has range at both ends.
    * - DR-2
      - high

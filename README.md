@@ -24,8 +24,29 @@ powers down to leakage between receive windows and wakes within 150 ns.
 
 ## Results
 
-Schematic figures (transistors with estimated wire loads, no layout yet). Each figure names
-the run that made it. RESULTS_TABLE
+Figures come from the schematic (transistors with estimated wire loads, no layout extracted
+yet) in `signoff run signoff/gustel.toml`, run 2026-12-20 on the circuits of this commit. The
+ring-down ratios outside the mismatch samples come from `signoff sim signoff/gustel.toml
+ringdown --corner NAME --samples 0` on the same circuits. Mismatch figures are over the
+fixed-seed samples at typical. Per-corner values are in `doc/datasheet.md`.
+
+| Row | Limit | Typical | Worst case | Status |
+|---|---|---|---|---|
+| center | 2430 to 2450 MHz | 2441.1 MHz | 2435.6 MHz (slow_cold), 2441.9 MHz (typical, 8 mismatch samples) | met |
+| bandwidth | 50 to 70 MHz | 59.5 MHz | 56.7 MHz (fast_cold), 63.2 MHz (typical, 8 mismatch samples) | met |
+| ringdown | at most 0.1 | 5.3e-10 | 2.0e-7 (fast_cold), 4.3e-8 (typical, 4 mismatch samples) | met |
+| wakeup | at most 150 ns | 26.7 ns | 31.2 ns (slow_hot) | met |
+| pd_current | at most 1 uA at fast_hot | | 0.254 uA (fast_hot, qc 0 and fc 0) | met |
+| power | at most 9 mW at typical | 5.21 mW | | met |
+| gain | at least 0 dB at typical | 10.6 dB | | met |
+| rejection | at least 14 dB | 16.4 dB | 16.4 dB (typical) | met |
+| model_bw | at most 10% | | | not met: the Verilog-A model is not built yet (pending) |
+| noise_figure (stretch) | at most 15 dB at typical | 11.0 dB (estimate from .noise) | | met |
+| p1db (stretch) | at least -30 dBm | | | not measured: comes from the model (pending) |
+
+Only the center, bandwidth and ringdown rows run with mismatch, and signoff judges a row with
+samples at the typical corner alone. The project configuration adds center_corners,
+bandwidth_corners and ringdown_corners, which hold the same limits at every corner.
 
 ## Commands
 
