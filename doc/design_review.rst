@@ -23,8 +23,9 @@ project and was run; the last column names it.
        margin at slow_hot.
      - Every loss has a budget line. Base about 1.15 mS, LSB about 58 uS, code 63 about 4.8 mS,
        code 0 at least 75 MHz wide at fast_cold.
-     - trim bench at every corner prints bw_code0_mhz and bw_code63_mhz (signoff run signoff/gustel.toml). Code 0 is 95 MHz
-       wide at fast_cold and code 63 oscillates at slow_hot, so the trim has range at both ends.
+     - trim bench at every corner prints bw_code0_mhz and bw_code63_mhz (signoff run
+       signoff/gustel.toml). Code 0 is 95 MHz wide at fast_cold and code 63 oscillates at
+       slow_hot, so the trim has range at both ends.
    * - DR-2
      - high
      - An AC analysis shows a net negative conductance as a passband too, so an oscillating
@@ -33,7 +34,7 @@ project and was run; the last column names it.
        impedance at the centre and rejects unstable codes, code 0 included. The trim bench
        prints osc_margin_codes.
      - tests/test_measure.py and tests/test_rlc.py test the sign test on stable and unstable
-       resonators; the trim bench prints osc_margin_codes at every corner (8 to 11 codes); the
+       resonators; the trim bench prints osc_margin_codes at every corner (8 to 10 codes); the
        ringdown row.
    * - DR-3
      - high
@@ -41,8 +42,9 @@ project and was run; the last column names it.
        supply alone. At ff and 85 C the follower sinks and base tail leak 1.2 to 2 uA.
      - Every vdd-to-vss path passes two off devices in power-down: a pd PMOS header in each
        follower drain, a pd-gated enable on every Q cell, series switches in the bias branches.
-     - benches/powerdown.sp at fast_hot with every bit set and every bit clear (signoff run signoff/gustel.toml). The
-       per-block leakage is printed by each block's own self-check deck, not by the macro deck.
+     - benches/powerdown.sp at fast_hot with every bit set and every bit clear (signoff run
+       signoff/gustel.toml). Per-block leakage is printed only by each block's own self-check
+       deck, not by the macro deck.
    * - DR-4
      - high
      - With the ibias pin opened in power-down, an ideal bench current source has nowhere to go
@@ -90,8 +92,8 @@ project and was run; the last column names it.
        code's gate capacitance.
      - LSB MIM of 30 fF a side, about 310 MHz of range, a step of at most 12.5 MHz at the trimmed
        code, fixed MIM re-centred on the assembled macro.
-     - trim bench prints fcode and freq_step_mhz at every corner (signoff run signoff/gustel.toml). The bank gives
-       257 MHz of range rather than 310 MHz (doc/failures.rst), and 2.44 GHz lies at codes 4 to 29
+     - trim bench prints fcode and freq_step_mhz at every corner (signoff run
+       signoff/gustel.toml). The bank gives 257 MHz of range rather than 310 MHz (doc/failures.rst), and 2.44 GHz lies at codes 4 to 29
        over the corners after re-centring.
    * - DR-10
      - low
@@ -112,5 +114,5 @@ project and was run; the last column names it.
        the step at every code 4k-1 to 4k is 1.5 LSB.
      - gm R at most 0.5 in bits 1 and 0, and a step budget of 10 MHz at any corner.
      - trim bench prints q_step_mhz, the largest bandwidth step next to the trimmed Q code, at
-       every corner (signoff run signoff/gustel.toml); benches/blocks/gustel_qarray.sp prints the steps at the bit
-       boundaries.
+       every corner (signoff run signoff/gustel.toml); benches/blocks/gustel_qarray.sp prints
+       the steps at the bit boundaries.

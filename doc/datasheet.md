@@ -9,8 +9,8 @@ wakes within 150 ns.
 All figures below are schematic figures (transistors with estimated wire loads, no layout
 extracted yet) from `signoff run signoff/gustel.toml` on 2026-12-20, except the ring-down
 ratios at each corner, which come from `signoff sim signoff/gustel.toml ringdown --corner NAME
---samples 0` on the same circuits. The noise figure is an
-estimate from an ngspice .noise analysis. Nothing here comes from the Verilog-A model, which
+--samples 0` on the same circuits. The noise figure is an estimate from an ngspice .noise
+analysis. Nothing here comes from the Verilog-A model, which
 is not built yet.
 
 ![Trimmed response at typical](response_typical.png)
@@ -77,14 +77,19 @@ The trimmed codes sit 8 to 10 Q codes below the first code that oscillates at ev
 ## Power-down and wake-up
 
 With pd high every tail, bias line and the reference pin are off, and every vdd-to-vss path has
-two off devices in series. After pd falls, the bias lines settle within 1% in about 20 ns with
-under 2% overshoot, the input-pair gates are bypassed to their bias for about 25 ns, and a
--45 dBm centre tone at the output is within 1 dB of its final amplitude after 24 to 31 ns.
+two off devices in series. After pd falls, the input-pair gates are bypassed to their bias for
+about 25 ns (an RC of 100 kohm and 0.3 pF in gustel_gm), and a -45 dBm centre tone at the
+output is within 1 dB of its final amplitude after 24 to 31 ns. The wake-up bench reads each
+bias line through a replica and finds at most 1.5% overshoot of tail current (slow_cold, 0.2%
+at typical). The bias block's own deck (benches/blocks/gustel_bias.sp, dummy tails with drains
+on vdd) settles the lines within 1% in 9 to 14 ns at typical; the settling of the lines inside
+the macro is not printed by any bench yet.
 
 ## Limits of this revision
 
 - The filter is trimmed at each corner. How far temperature may drift before a retrim is not
-  characterised yet. The net conductance moves about 17 uS/K with the codes held, so a filter
-  trimmed near 60 MHz will oscillate after roughly 30 K of cooling.
+  characterised yet. The design plan estimates that the net conductance moves about 17 uS/K
+  with the codes held, so a filter trimmed near 60 MHz would oscillate after roughly 30 K of
+  cooling. No run has measured this yet.
 - In-band compression and intercepts will come from the Verilog-A model, which is not built yet.
 - No layout exists yet, so every figure is from the schematic.
