@@ -3,11 +3,8 @@
 
 * power-down inverter
 * Two stacked pull-ups keep two off devices between vdd and vss while pd is high.
-* minimum, upper of the stack
 xinvp1 invmid pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* minimum, lower of the stack
 xinvp2 pdb pd invmid vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* minimum pull-down
 xinvn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * reference input
@@ -21,18 +18,15 @@ xrefsw refsource pdb vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=
 * clamp can hold nref at vss. It carries only gate charge, and both halves are
 * needed because neither has much overdrive at 0.5 V. Both are long, and the
 * NMOS half narrow, to cut the pin leakage in power-down.
-* NMOS half
 xrefgaten ibias pdb nref vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* PMOS half
 xrefgatep ibias pd nref vdd sg13_lv_pmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * PMOS master, 40 uA
 * 40 uA rather than 20 so pg slews from vdd in a few ns at wake-up
-* 10 mV drop at 40 uA, same switch in every 40 uA branch
+* 10 mV drop at 40 uA
 xmastersw mastertop pd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 * two 5u fingers, 4 uA/um, the unit of every PMOS mirror here
 xmaster mastermid pg mastertop vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-* cascode matching the mirror
 xmastercas pg pc mastermid vdd sg13_lv_pmos w=10u l=0.3u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 * pg rests at vdd in power-down, so the sink takes a series switch too
 * 8u, a few mV at 40 uA
@@ -42,9 +36,8 @@ xmastersink mastersink nref vss vss sg13_lv_nmos w=4u l=1u ng=2 ad=0.76p as=1.36
 
 * PMOS cascode gate, 10 uA
 * pc rests at vss in power-down, so this branch takes two switches.
-* switch one of two, 4u is plenty at 10 uA
+* 4u is plenty at 10 uA
 xcassw castop pd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* switch two of two, same size
 xcassw2 castop2 pd castop vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * narrow and long, sets pc about 1 V below vdd for 0.34 V across the mirror units
 xcasdiode pc pc castop2 vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -54,11 +47,9 @@ xcassink pc nref vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u 
 xcasdecap vdd pc cap_cmim w=14u l=14u
 
 * bn_gm line, 40 uA
-* same 40 uA switch
 xgmsw gmtop pd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 * two 5u fingers, 40 uA
 xgmmirror gmmid pg gmtop vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-* cascode matching the mirror
 xgmcas bn_gm pc gmmid vdd sg13_lv_pmos w=10u l=0.3u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
 * 4.7u at 40 uA matches wide tail fingers at 10 uA/um, narrow fingers run light
 xgmdiode bn_gm bn_gm vss vss sg13_lv_nmos w=4.7u l=0.5u ng=1 ad=1.598p as=1.598p pd=10.08u ps=10.08u
@@ -70,19 +61,15 @@ xgmdiode bn_gm bn_gm vss vss sg13_lv_nmos w=4.7u l=0.5u ng=1 ad=1.598p as=1.598p
 xqsw qtop pd vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
 * four 5u fingers, 80 uA
 xqmirror qmid pg qtop vdd sg13_lv_pmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
-* cascode matching the mirror
 xqcas bn_q pc qmid vdd sg13_lv_pmos w=20u l=0.3u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
 * two fingers of the bn_gm line diode
 xqdiode bn_q bn_q vss vss sg13_lv_nmos w=9.4u l=0.5u ng=2 ad=1.786p as=3.196p pd=10.16u ps=20.16u
 
 * bn_buf line, 40 uA
-* same 40 uA switch
 xbufsw buftop pd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
 * two 5u fingers, 40 uA
 xbufmirror bufmid pg buftop vdd sg13_lv_pmos w=10u l=0.5u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-* cascode matching the mirror
 xbufcas bn_buf pc bufmid vdd sg13_lv_pmos w=10u l=0.3u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u
-* line diode as for bn_gm
 xbufdiode bn_buf bn_buf vss vss sg13_lv_nmos w=4.7u l=0.5u ng=1 ad=1.598p as=1.598p pd=10.08u ps=10.08u
 
 * input gate target, 20 uA
@@ -92,7 +79,6 @@ xbufdiode bn_buf bn_buf vss vss sg13_lv_nmos w=4.7u l=0.5u ng=1 ad=1.598p as=1.5
 xvgsw vgtop pd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * one 5u finger, 20 uA
 xvgmirror vgmid pg vgtop vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-* cascode matching the mirror
 xvgcas vgtarget pc vgmid vdd sg13_lv_pmos w=5u l=0.3u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 * 15 uA in 1.5u, the density of the 40u input device at 0.4 mA
 xvgreplica vgtarget vgtarget vgsource vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
@@ -113,9 +99,8 @@ xshiftsink vgshift nref vss vss sg13_lv_nmos w=0.5u l=1u ng=1 ad=0.17p as=0.17p 
 * through the gate capacitance, which starved the pull-up for several ns.
 * pull-up, small so its gate sits low and the follower input stays saturated
 xdrvup drvtop drvgate vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-* switch one of two, wide for the boost current below
+* wide for the boost current below
 xdrvsw drvtop2 pd drvtop vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
-* switch two of two, same size
 xdrvsw2 vg_in pd drvtop2 vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 * follower input, 2x the level shift device, well on its source as well
 xdrvfollow drvgate vgshift vg_in vg_in sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -137,24 +122,14 @@ xboostsw boosttop wake vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2 ad=3.04p as=5.44p
 xboost drvtop drvgate boosttop vdd sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
 
 * power-down clamps
-* minimum, nref to vss
 xclampref nref pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* minimum, pc to vss
 xclamppc pc pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* minimum, line to vss
 xclampgm bn_gm pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* minimum, line to vss
 xclampq bn_q pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* minimum, line to vss
 xclampbuf bn_buf pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* minimum, vgtarget to vss
 xclamptarget vgtarget pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* minimum, vgshift to vss
 xclampshift vgshift pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* minimum, vg_in to vss
 xclampvg vg_in pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* minimum, pg to vdd
 xclamppg pg pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* minimum, drvgate to vss
 xclampdrv drvgate pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends gustel_bias

@@ -8,7 +8,7 @@ xcfixp lp vss cap_cmim w=17.93u l=17.93u m=4
 xcfixn ln vss cap_cmim w=17.93u l=17.93u m=4
 
 * power-down inverse
-* minimum devices, doubled so that two are off in either state
+* doubled so that two are off in either state
 xpdbp1 pdb_s1 pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xpdbp2 pdb pd pdb_s1 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xpdbn2 pdb pd pdb_s2 vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -27,7 +27,7 @@ xpdbn1 pdb_s2 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28
 * share of the capacitance step.
 
 * bit 4
-* clear4 = not (fc4 or pd), minimum devices
+* clear4 = not (fc4 or pd)
 xclear4p1 clear4_s1 pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xclear4p2 clear4_s2 pd clear4_s1 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xclear4p3 clear4 fc4 clear4_s2 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -39,7 +39,7 @@ xgate4p2 gate4_s2 pd gate4_s1 vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd
 xgate4p3 gate4 clear4 gate4_s2 vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xgate4n1 gate4 clear4 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xgate4n2 gate4 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* pullupb4 = fc4 or pd, minimum devices
+* pullupb4 = fc4 or pd
 xpullup4p1 pullupb4 clear4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xpullup4p2 pullupb4 pdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xpullup4n1 pullupb4 clear4 pullupb4_s vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -56,7 +56,7 @@ xpu4p drainp4 pullupb4 lp vdd sg13_lv_pmos w=0.6u l=0.3u ad=0.204p as=0.204p pd=
 xpu4n drainn4 pullupb4 ln vdd sg13_lv_pmos w=0.6u l=0.3u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * bit 3
-* clear3 = not (fc3 or pd), minimum devices
+* clear3 = not (fc3 or pd)
 xclear3p1 clear3_s1 pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xclear3p2 clear3_s2 pd clear3_s1 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xclear3p3 clear3 fc3 clear3_s2 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -68,7 +68,7 @@ xgate3p2 gate3_s2 pd gate3_s1 vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p 
 xgate3p3 gate3 clear3 gate3_s2 vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xgate3n1 gate3 clear3 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xgate3n2 gate3 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* pullupb3 = fc3 or pd, minimum devices
+* pullupb3 = fc3 or pd
 xpullup3p1 pullupb3 clear3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xpullup3p2 pullupb3 pdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xpullup3n1 pullupb3 clear3 pullupb3_s vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -84,19 +84,19 @@ xpu3p drainp3 pullupb3 lp vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=
 xpu3n drainn3 pullupb3 ln vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * bit 2
-* clear2 = not (fc2 or pd), minimum devices
+* clear2 = not (fc2 or pd)
 xclear2p1 clear2_s1 pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xclear2p2 clear2_s2 pd clear2_s1 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xclear2p3 clear2 fc2 clear2_s2 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xclear2n1 clear2 fc2 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xclear2n2 clear2 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* gate2 = fc2 and not pd, minimum stack
+* gate2 = fc2 and not pd
 xgate2p1 gate2_s1 pd vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xgate2p2 gate2_s2 pd gate2_s1 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xgate2p3 gate2 clear2 gate2_s2 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xgate2n1 gate2 clear2 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xgate2n2 gate2 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* pullupb2 = fc2 or pd, minimum devices
+* pullupb2 = fc2 or pd
 xpullup2p1 pullupb2 clear2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xpullup2p2 pullupb2 pdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xpullup2n1 pullupb2 clear2 pullupb2_s vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -112,19 +112,19 @@ xpu2p drainp2 pullupb2 lp vdd sg13_lv_pmos w=0.3u l=0.4u ad=0.102p as=0.102p pd=
 xpu2n drainn2 pullupb2 ln vdd sg13_lv_pmos w=0.3u l=0.4u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * bit 1
-* clear1 = not (fc1 or pd), minimum devices
+* clear1 = not (fc1 or pd)
 xclear1p1 clear1_s1 pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xclear1p2 clear1_s2 pd clear1_s1 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xclear1p3 clear1 fc1 clear1_s2 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xclear1n1 clear1 fc1 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xclear1n2 clear1 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* gate1 = fc1 and not pd, minimum stack
+* gate1 = fc1 and not pd
 xgate1p1 gate1_s1 pd vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xgate1p2 gate1_s2 pd gate1_s1 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xgate1p3 gate1 clear1 gate1_s2 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xgate1n1 gate1 clear1 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xgate1n2 gate1 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* pullupb1 = fc1 or pd, minimum devices
+* pullupb1 = fc1 or pd
 xpullup1p1 pullupb1 clear1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xpullup1p2 pullupb1 pdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xpullup1n1 pullupb1 clear1 pullupb1_s vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -140,19 +140,19 @@ xpu1p drainp1 pullupb1 lp vdd sg13_lv_pmos w=0.3u l=0.6u ad=0.102p as=0.102p pd=
 xpu1n drainn1 pullupb1 ln vdd sg13_lv_pmos w=0.3u l=0.6u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * bit 0
-* clear0 = not (fc0 or pd), minimum devices
+* clear0 = not (fc0 or pd)
 xclear0p1 clear0_s1 pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xclear0p2 clear0_s2 pd clear0_s1 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xclear0p3 clear0 fc0 clear0_s2 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xclear0n1 clear0 fc0 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xclear0n2 clear0 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* gate0 = fc0 and not pd, minimum stack
+* gate0 = fc0 and not pd
 xgate0p1 gate0_s1 pd vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xgate0p2 gate0_s2 pd gate0_s1 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xgate0p3 gate0 clear0 gate0_s2 vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xgate0n1 gate0 clear0 vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xgate0n2 gate0 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* pullupb0 = fc0 or pd, minimum devices
+* pullupb0 = fc0 or pd
 xpullup0p1 pullupb0 clear0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xpullup0p2 pullupb0 pdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xpullup0n1 pullupb0 clear0 pullupb0_s vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u

@@ -3,34 +3,27 @@
 
 * power-down inverter
 * Two stacked pull-ups keep two off devices between vdd and vss while pd is high.
-* minimum, upper of the stack
 xinvp1 invmid pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* minimum, lower of the stack
 xinvp2 pdb pd invmid vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* minimum pull-down
 xinvn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * input coupling and gate bias
 * 1 pF against about 70 fF of gate, 0.66 dB from a 50 ohm source to the gate
 xcoupp inp gatep cap_cmim w=26u l=26u
-* same as the p side
 xcoupn inn gaten cap_cmim w=26u l=26u
 * 5 k puts the coupling corner near 35 MHz and adds 1 % of the source noise
 xbiasp vg_in gatep vss rppd w=0.5u l=9.6u b=0
-* same as the p side
 xbiasn vg_in gaten vss rppd w=0.5u l=9.6u b=0
 
 * input pair
 * 40u at 0.4 mA gives about 5.4 mS, 4.4 mS is the floor
 xpairp casp gatep common vss sg13_lv_nmos w=40u l=0.13u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
-* same as the p side
 xpairn casn gaten common vss sg13_lv_nmos w=40u l=0.13u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 
 * cascodes, gate on vdd
 * wide for low Vgs so the pair keeps its saturation margin at 1.08 V, shared
 * drains keep the lp/ln junction small
 xcascp ln vdd casp vss sg13_lv_nmos w=40u l=0.13u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
-* same as the p side
 xcascn lp vdd casn vss sg13_lv_nmos w=40u l=0.13u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
 
 * enable switch and tail
@@ -48,24 +41,15 @@ xtail taildrain bn_gm vss vss sg13_lv_nmos w=88u l=0.5u ng=8 ad=16.72p as=20.02p
 xholdres pdb hold vss rppd w=0.5u l=192u b=0
 * 0.3 pF, 30 ns with the resistor
 xholdcap hold vss cap_cmim w=14.1u l=14.1u
-* minimum inverter
 xholdinvp holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* minimum, upper of the stack
 xholdinvn1 holdb hold holdmid vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* minimum, pd-controlled lower of the stack
 xholdinvn2 holdmid pdb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-* minimum, pd-controlled upper of the stack
 xholdbufp1 holdbufmid pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* minimum, lower of the stack
 xholdbufp2 holdd holdb holdbufmid vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* minimum inverter
 xholdbufn holdd holdb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 * PMOS half, about 1 k near the top of the swing, well on vg_in
 xbypasspp vg_in holdd gatep vg_in sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-* NMOS half for the bottom of the swing
 xbypasspn vg_in holdb gatep vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-* same as the p side
 xbypassnp vg_in holdd gaten vg_in sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-* same as the p side
 xbypassnn vg_in holdb gaten vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 .ends gustel_gm

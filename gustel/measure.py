@@ -5,6 +5,7 @@ import math
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
+REFERENCE_KELVIN = 290.0
 HALF_POWER_DB = 10 * math.log10(2)
 
 
@@ -146,8 +147,18 @@ def settle_time(time, amplitude, start, settled, within_db=1.0):
 
 
 def noise_figure(input_noise, resistance, temp_celsius):
-    """Noise figure in dB from the input-referred noise density (V/sqrt(Hz)) of a source of that resistance."""
+    """Noise figure in dB from the input-referred noise density (V/sqrt(Hz)) of a run whose source
+    resistance sat at temp_celsius.
+    """
     if input_noise <= 0 or resistance <= 0 or not math.isfinite(input_noise):
         raise MeasurementError("noise_figure: need a positive noise density and resistance")
-    source = 4 * BOLTZMANN * (temp_celsius + 273.15) * resistance
-    return 10 * math.log10(input_noise ** 2 / source)
+    if not temp_celsius > -273.15:
+        raise MeasurementError("noise_figure: temperature below absolute zero")
+    simulated = 4 * BOLTZMANN * (temp_celsius + 273.15) * resistance
+    added = input_noise ** 2 - simulated
+    if added < -1e-9 * simulated:
+        raise MeasurementError("noise_figure: less noise than the source resistance alone")
+
+    # the source is held at 290 K, so its simulated share is replaced by that at 290 K
+    reference = 4 * BOLTZMANN * REFERENCE_KELVIN * resistance
+    return 10 * math.log10(1 + max(added, 0.0) / reference)

@@ -121,8 +121,28 @@ def test_settle_time_fails_when_never_settled():
 
 
 def test_noise_figure_known_answers():
+    # a noiseless filter reads 0 dB whatever the corner temperature
+    for temp in (-20, 27, 85):
+        source = 4 * measure.BOLTZMANN * (temp + 273.15) * 100
+        assert measure.noise_figure(math.sqrt(source), 100, temp) == pytest.approx(0.0, abs=1e-9)
+
+    # added noise of nine 290 K sources is F = 10 at any corner temperature
+    reference = 4 * measure.BOLTZMANN * 290.0 * 100
+    for temp in (-20, 27, 85):
+        simulated = 4 * measure.BOLTZMANN * (temp + 273.15) * 100
+        density = math.sqrt(simulated + 9 * reference)
+        assert measure.noise_figure(density, 100, temp) == pytest.approx(10.0, abs=1e-6)
+
+    # twice the source's noise at 85 C: F = 1 + 358.15 / 290, not 2
+    source = 4 * measure.BOLTZMANN * 358.15 * 100
+    assert measure.noise_figure(math.sqrt(2 * source), 100, 85) == pytest.approx(3.4928, abs=1e-3)
+
+
+def test_noise_figure_rejects_bad_input():
     source = 4 * measure.BOLTZMANN * 300.15 * 100
-    assert measure.noise_figure(math.sqrt(source), 100, 27) == pytest.approx(0.0, abs=1e-9)
-    assert measure.noise_figure(math.sqrt(2 * source), 100, 27) == pytest.approx(3.0103, abs=1e-3)
     with pytest.raises(MeasurementError):
         measure.noise_figure(0.0, 100, 27)
+    with pytest.raises(MeasurementError):
+        measure.noise_figure(math.sqrt(0.9 * source), 100, 27)
+    with pytest.raises(MeasurementError):
+        measure.noise_figure(math.sqrt(source), 0, 27)
