@@ -23,10 +23,14 @@ test: unit signoff
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	@status=0; for config in $(SIGNOFF_CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+# The configurations run side by side, because the Q array's samples fill the cores that the
+# macro's long ring-down runs leave idle. Each log is printed whole once both have ended.
+signoff: layout
+	@mkdir -p build/logs; pids=""; for config in $(SIGNOFF_CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
 	done; exit $$status
 
 # each block's own self-check deck at one corner
@@ -40,3 +44,21 @@ clean:
 plots: setup
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots.py typical
+
+# each block's deck and the trim at the crossing corners, outside CI
+.PHONY: crossings drift
+crossings: setup
+	$(PYTHON) benches/crossings.py
+
+# trim at 1.20 V and 27 C, then hold the codes over temperature and supply, outside CI
+drift: setup
+	$(PYTHON) benches/drift.py
+
+# the drawn Q array (build/gds/gustel_qarray.gds) and its picture in doc/
+.PHONY: layout layout-png
+KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
+layout:
+	$(KLAYOUT_RUN) layout/qarray.py
+
+layout-png: layout
+	$(KLAYOUT_RUN) layout/render.py

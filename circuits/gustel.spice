@@ -8,12 +8,15 @@ xqarray lp ln qc5 qc4 qc3 qc2 qc1 qc0 bn_q pd vdd vss gustel_qarray
 xbuffer lp ln outp outn bn_buf pd vdd vss gustel_buffer
 
 * estimated wire loads
-* resonator bus across the bank, array, pair and followers, about 250 um of TopMetal1 a side
-cwirelp lp vss 25f
-cwireln ln vss 25f
-* bias lines run the length of the core
+* The drawn Q array brings its own wiring in its extracted netlist (about 51 fF a side on lp
+* and ln, 51 fF on bn_q). What stays estimated is the wiring between blocks, which no layout
+* carries yet.
+* resonator bus from the array to the bank, pair and followers, about 190 um of TopMetal1 a side
+cwirelp lp vss 19f
+cwireln ln vss 19f
+* bias lines from the bias block to each tail row
 cwiregm bn_gm vss 15f
-cwireq bn_q vss 25f
+cwireq bn_q vss 19f
 cwirebuf bn_buf vss 15f
 cwirevg vg_in vss 10f
 * pins to the blocks

@@ -4,8 +4,8 @@
 * fixed capacitance, re-centred at macro assembly
 * 1.94 pF a side as four 485 fF plates, which share the 55 mohm contact
 * resistance of the MIM model and keep its loss at 6 uS differential
-xcfixp lp vss cap_cmim w=17.93u l=17.93u m=4
-xcfixn ln vss cap_cmim w=17.93u l=17.93u m=4
+xcfixp lp vss cap_cmim w=17.40u l=17.40u m=4
+xcfixn ln vss cap_cmim w=17.40u l=17.40u m=4
 
 * power-down inverse
 * doubled so that two are off in either state
@@ -45,12 +45,12 @@ xpullup4p2 pullupb4 pdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p 
 xpullup4n1 pullupb4 clear4 pullupb4_s vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xpullup4n2 pullupb4_s pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * 480 fF plate
-xcap4p lp drainp4 cap_cmim w=17.84u l=17.84u
-xcap4n ln drainn4 cap_cmim w=17.84u l=17.84u
+xcap4p lp drainp4 cap_cmim w=18.71u l=18.71u
+xcap4n ln drainn4 cap_cmim w=18.71u l=18.71u
 * 98 x 4.00 um, 1.8 ohm against 136 ohm of reactance
 * sets the 0.1 mS bank loss at code 31
-xsw4p drainp4 gate4 vss vss sg13_lv_nmos w=392u l=0.13u ng=98 ad=74.48p as=75.68p pd=429.24u ps=437.84u
-xsw4n drainn4 gate4 vss vss sg13_lv_nmos w=392u l=0.13u ng=98 ad=74.48p as=75.68p pd=429.24u ps=437.84u
+xsw4p drainp4 gate4 vss vss sg13_lv_nmos w=431.2u l=0.13u ng=98 ad=81.93p as=83.25p pd=472.2u ps=481.6u
+xsw4n drainn4 gate4 vss vss sg13_lv_nmos w=431.2u l=0.13u ng=98 ad=81.93p as=83.25p pd=472.2u ps=481.6u
 * 0.6/0.3 um lifts the drain in 29 ns
 xpu4p drainp4 pullupb4 lp vdd sg13_lv_pmos w=0.6u l=0.3u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xpu4n drainn4 pullupb4 ln vdd sg13_lv_pmos w=0.6u l=0.3u ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -74,11 +74,11 @@ xpullup3p2 pullupb3 pdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p 
 xpullup3n1 pullupb3 clear3 pullupb3_s vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xpullup3n2 pullupb3_s pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * 240 fF plate
-xcap3p lp drainp3 cap_cmim w=12.6u l=12.6u
-xcap3n ln drainn3 cap_cmim w=12.6u l=12.6u
+xcap3p lp drainp3 cap_cmim w=13.21u l=13.21u
+xcap3n ln drainn3 cap_cmim w=13.21u l=13.21u
 * 48 x 4.07 um, 3.6 ohm against 272 ohm of reactance
-xsw3p drainp3 gate3 vss vss sg13_lv_nmos w=195.36u l=0.13u ng=48 ad=37.1184p as=38.3394p pd=213.6u ps=222.34u
-xsw3n drainn3 gate3 vss vss sg13_lv_nmos w=195.36u l=0.13u ng=48 ad=37.1184p as=38.3394p pd=213.6u ps=222.34u
+xsw3p drainp3 gate3 vss vss sg13_lv_nmos w=214.9u l=0.13u ng=48 ad=40.83p as=42.17p pd=235u ps=244.6u
+xsw3n drainn3 gate3 vss vss sg13_lv_nmos w=214.9u l=0.13u ng=48 ad=40.83p as=42.17p pd=235u ps=244.6u
 * 0.3/0.3 um lifts the drain in 27 ns
 xpu3p drainp3 pullupb3 lp vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xpu3n drainn3 pullupb3 ln vdd sg13_lv_pmos w=0.3u l=0.3u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -102,11 +102,11 @@ xpullup2p2 pullupb2 pdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p 
 xpullup2n1 pullupb2 clear2 pullupb2_s vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xpullup2n2 pullupb2_s pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * 120 fF plate
-xcap2p lp drainp2 cap_cmim w=8.89u l=8.89u
-xcap2n ln drainn2 cap_cmim w=8.89u l=8.89u
+xcap2p lp drainp2 cap_cmim w=9.32u l=9.32u
+xcap2n ln drainn2 cap_cmim w=9.32u l=9.32u
 * 24 x 3.90 um, 7.5 ohm against 544 ohm of reactance
-xsw2p drainp2 gate2 vss vss sg13_lv_nmos w=93.6u l=0.13u ng=24 ad=17.784p as=18.954p pd=102.72u ps=111.12u
-xsw2n drainn2 gate2 vss vss sg13_lv_nmos w=93.6u l=0.13u ng=24 ad=17.784p as=18.954p pd=102.72u ps=111.12u
+xsw2p drainp2 gate2 vss vss sg13_lv_nmos w=103u l=0.13u ng=24 ad=19.56p as=20.85p pd=113u ps=122.2u
+xsw2n drainn2 gate2 vss vss sg13_lv_nmos w=103u l=0.13u ng=24 ad=19.56p as=20.85p pd=113u ps=122.2u
 * 0.3/0.4 um lifts the drain in 17 ns
 xpu2p drainp2 pullupb2 lp vdd sg13_lv_pmos w=0.3u l=0.4u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xpu2n drainn2 pullupb2 ln vdd sg13_lv_pmos w=0.3u l=0.4u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -130,11 +130,11 @@ xpullup1p2 pullupb1 pdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p 
 xpullup1n1 pullupb1 clear1 pullupb1_s vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xpullup1n2 pullupb1_s pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * 60 fF plate
-xcap1p lp drainp1 cap_cmim w=6.27u l=6.27u
-xcap1n ln drainn1 cap_cmim w=6.27u l=6.27u
+xcap1p lp drainp1 cap_cmim w=6.58u l=6.58u
+xcap1n ln drainn1 cap_cmim w=6.58u l=6.58u
 * 10 x 4.12 um, 17.1 ohm against 1087 ohm of reactance
-xsw1p drainp1 gate1 vss vss sg13_lv_nmos w=41.2u l=0.13u ng=10 ad=7.828p as=9.064p pd=45u ps=53.84u
-xsw1n drainn1 gate1 vss vss sg13_lv_nmos w=41.2u l=0.13u ng=10 ad=7.828p as=9.064p pd=45u ps=53.84u
+xsw1p drainp1 gate1 vss vss sg13_lv_nmos w=45.32u l=0.13u ng=10 ad=8.611p as=9.97p pd=49.5u ps=59.22u
+xsw1n drainn1 gate1 vss vss sg13_lv_nmos w=45.32u l=0.13u ng=10 ad=8.611p as=9.97p pd=49.5u ps=59.22u
 * 0.3/0.6 um lifts the drain in 12 ns
 xpu1p drainp1 pullupb1 lp vdd sg13_lv_pmos w=0.3u l=0.6u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xpu1n drainn1 pullupb1 ln vdd sg13_lv_pmos w=0.3u l=0.6u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -158,11 +158,11 @@ xpullup0p2 pullupb0 pdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p 
 xpullup0n1 pullupb0 clear0 pullupb0_s vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xpullup0n2 pullupb0_s pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * 30 fF plate
-xcap0p lp drainp0 cap_cmim w=4.42u l=4.42u
-xcap0n ln drainn0 cap_cmim w=4.42u l=4.42u
+xcap0p lp drainp0 cap_cmim w=4.64u l=4.64u
+xcap0n ln drainn0 cap_cmim w=4.64u l=4.64u
 * 4 x 4.11 um, 42.9 ohm against 2174 ohm of reactance
-xsw0p drainp0 gate0 vss vss sg13_lv_nmos w=16.44u l=0.13u ng=4 ad=3.1236p as=4.3566p pd=17.96u ps=26.78u
-xsw0n drainn0 gate0 vss vss sg13_lv_nmos w=16.44u l=0.13u ng=4 ad=3.1236p as=4.3566p pd=17.96u ps=26.78u
+xsw0p drainp0 gate0 vss vss sg13_lv_nmos w=18.08u l=0.13u ng=4 ad=3.436p as=4.792p pd=19.76u ps=29.46u
+xsw0n drainn0 gate0 vss vss sg13_lv_nmos w=18.08u l=0.13u ng=4 ad=3.436p as=4.792p pd=19.76u ps=29.46u
 * 0.3/0.6 um lifts the drain in 6 ns
 xpu0p drainp0 pullupb0 lp vdd sg13_lv_pmos w=0.3u l=0.6u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xpu0n drainn0 pullupb0 ln vdd sg13_lv_pmos w=0.3u l=0.6u ad=0.102p as=0.102p pd=1.28u ps=1.28u

@@ -20,28 +20,13 @@ xswitchb mid en tail vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.7
 xpullup cs en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 .ends
 
-* base pair, five units
+* base pair, five unit cells as drawn, each with its own mismatch
 .subckt gustel_qarray_base lp ln en bn_q vdd vss
-* five unit pairs merged, 263 uA
-xpairp lp ln cs vss sg13_lv_nmos w=11.5u l=0.13u ng=10 ad=2.185p as=2.53p pd=15.3u ps=18.2u
-* matched to xpairp
-xpairn ln lp cs vss sg13_lv_nmos w=11.5u l=0.13u ng=10 ad=2.185p as=2.53p pd=15.3u ps=18.2u
-* five unit tails, 520 uA
-xtail0 tail bn_q vss vss sg13_lv_nmos w=10.4u l=0.5u ad=3.536p as=3.536p pd=21.48u ps=21.48u
-* unit tail
-xtail1 tail bn_q vss vss sg13_lv_nmos w=10.4u l=0.5u ad=3.536p as=3.536p pd=21.48u ps=21.48u
-* unit tail
-xtail2 tail bn_q vss vss sg13_lv_nmos w=10.4u l=0.5u ad=3.536p as=3.536p pd=21.48u ps=21.48u
-* unit tail
-xtail3 tail bn_q vss vss sg13_lv_nmos w=10.4u l=0.5u ad=3.536p as=3.536p pd=21.48u ps=21.48u
-* unit tail
-xtail4 tail bn_q vss vss sg13_lv_nmos w=10.4u l=0.5u ad=3.536p as=3.536p pd=21.48u ps=21.48u
-* five unit switches, same drop as the unit
-xswitcha cs en mid vss sg13_lv_nmos w=30u l=0.13u ng=10 ad=5.7p as=6.6p pd=33.8u ps=40.4u
-* lower half of the enable stack
-xswitchb mid en tail vss sg13_lv_nmos w=30u l=0.13u ng=10 ad=5.7p as=6.6p pd=33.8u ps=40.4u
-* holds cs at vdd in power-down
-xpullup cs en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xunit0 lp ln en bn_q vdd vss gustel_qarray_unit
+xunit1 lp ln en bn_q vdd vss gustel_qarray_unit
+xunit2 lp ln en bn_q vdd vss gustel_qarray_unit
+xunit3 lp ln en bn_q vdd vss gustel_qarray_unit
+xunit4 lp ln en bn_q vdd vss gustel_qarray_unit
 .ends
 
 * half-unit cell, degenerated
@@ -50,8 +35,8 @@ xpullup cs en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.
 xpairp lp ln sp vss sg13_lv_nmos w=1.4u l=0.13u ad=0.476p as=0.476p pd=3.48u ps=3.48u
 * matched to xpairp
 xpairn ln lp sn vss sg13_lv_nmos w=1.4u l=0.13u ad=0.476p as=0.476p pd=3.48u ps=3.48u
-* 1.4 kohm, gm*R 0.41 to 0.46 over corners
-xdegen sp sn vss rppd w=0.5u l=2.5u b=0
+* 1.16 kohm, gm*R about 0.35; more leaves bit 1 light at slow_cold
+xdegen sp sn vss rppd w=0.5u l=2.0u b=0
 * 33 uA, narrow finger
 xtailp tailp bn_q vss vss sg13_lv_nmos w=4.15u l=0.5u ad=1.411p as=1.411p pd=8.98u ps=8.98u
 * matched to xtailp
@@ -76,8 +61,8 @@ xpullupn sn en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u 
 xpairp lp ln sp vss sg13_lv_nmos w=0.7u l=0.13u ad=0.238p as=0.238p pd=2.08u ps=2.08u
 * matched to xpairp
 xpairn ln lp sn vss sg13_lv_nmos w=0.7u l=0.13u ad=0.238p as=0.238p pd=2.08u ps=2.08u
-* 3.0 kohm, gm*R 0.44 to 0.47 over corners
-xdegen sp sn vss rppd w=0.5u l=5.6u b=0
+* 2.46 kohm, gm*R about 0.37; more leaves bit 0 light at slow_cold
+xdegen sp sn vss rppd w=0.5u l=4.5u b=0
 * 17 uA, narrow finger
 xtailp tailp bn_q vss vss sg13_lv_nmos w=2.35u l=0.5u ad=0.799p as=0.799p pd=5.38u ps=5.38u
 * matched to xtailp

@@ -52,3 +52,44 @@ Trim search too slow
   The first trim swept all 32 frequency codes and all 64 Q codes as AC runs, 110 points and
   217 s at typical. Both codes now move monotonically along a bisection, with a scan only where a
   point cannot be measured, and the trim takes about 31 points and 60 s.
+
+Held trim oscillates on cooling
+  Codes trimmed at 1.20 V and 27 C and then held oscillate below about -13 C in every process,
+  and after wake-up at -20 C the output settles into an 83 to 93 mV limit cycle. On cooling the
+  coil's loss falls and the Q array's negative conductance rises, so the net conductance crosses
+  zero after about 40 K. No circuit fix was made. The receiver must retrim within
+  6 K and 100 mV of the last trim (doc/drift.md, ``make drift``).
+
+Input pair headroom at low supply
+  At ff, 85 C and 1.08 V with best-case rppd, vg_in falls to 0.743 V (0.887 V at fast_hot),
+  because the replica resistor runs low and the vg_in follower's offset above its target
+  shrinks at low supply. The input pair's tail then keeps 41 mV above its saturation edge, and
+  15 mV at slow_hot_bcs, against the plan's 50 mV. The pair still works and every row holds, so
+  it is not fixed yet and is listed in doc/crossings.md.
+
+Q array layout, first DRC run
+  The first drawing of layout/qarray.py failed the kit's DRC on four counts. Neighbouring PMOS
+  implants in the enable gates and in the half and quarter cells left pSD notches under 0.31 um,
+  lone via landings on device strips were under the 0.09 um2 Metal1 minimum, the via on each
+  unit's tail gate came within 0.165 um of the cs bar, and the logic supply rails were tied to
+  the collectors right where the bn_q row tracks cross them. One pSD now covers each PMOS row,
+  the landings are enlarged, the tail-gate via pad is turned across the strip, and the logic
+  column sits 1.9 um lower. `signoff run signoff/gustel_qarray.toml --only drc` is clean.
+
+Bits 1 and 0 light at slow_cold
+  The first extracted run (`signoff run signoff/gustel_qarray.toml -j 2`, 2026-12-20) missed the
+  locked step row at one sample: 89.54 uS at slow_cold sample 3, against 89 uS. The step was the
+  31 to 32 carry. In that draw the eight bit-5 units were about 1% strong, and the degenerated
+  cells were light: at slow_cold the schematic gives bit 0 0.232 and bit 1 0.484 of a unit,
+  against 0.249 and 0.505 at typical, so every major carry was already 1.14 LSB before mismatch.
+  These weights come from the block deck on the schematic without mismatch
+  (`python3 -m gustel.blocks gustel_qarray --corner slow_cold`, and `--corner typical`,
+  2026-12-20). The rppd degeneration is now shorter (2.0 um for bit 1, 4.5 um for bit 0). The
+  same deck now gives a 31 to 32 carry of 1.03 LSB at slow_cold and 0.87 LSB at typical, and the
+  extracted rerun passes with a largest step of 82.4 uS (slow_cold sample 3).
+
+Q array deck slow under reset
+  The 64-code deck first changed codes with alterparam and reset, and every reset reloaded the
+  corner libraries, about 2 s a code. The code sources are now changed with alter. One run takes
+  about 65 s on the extracted netlist, mostly in the operating point of its 561 devices, half of
+  which are the shorted dummies.

@@ -10,6 +10,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "gustel.limits.toml"
+CROSSINGS = ROOT / "benches" / "crossings.toml"
 LEAVES = ["gustel_bias", "gustel_gm", "gustel_coil", "gustel_capbank", "gustel_qarray", "gustel_buffer"]
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 
@@ -25,13 +26,61 @@ class SimulationError(RuntimeError):
     pass
 
 
+# corners a bench defines while it runs, such as the drift points
+_defined = {}
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = ("typ", "bcs", "wcs")
+
+
+def _corners(path):
+    try:
+        return tomllib.loads(path.read_text())["corner"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise SimulationError(f"cannot read the corners of {path}: {error}") from error
+
+
+def check_corner(corner):
+    """Raise unless the settings are a usable corner; returns them."""
+    try:
+        name = corner["name"]
+        if corner["process"] not in PROCESSES:
+            raise SimulationError(f"corner {name!r}: unknown process {corner['process']!r}")
+        float(corner["vdd"])
+        float(corner["temp"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise SimulationError(f"corner {corner!r} lacks name, process, vdd or temp: {error}") from error
+    for key in ("res", "cap", "hbt"):
+        if corner.get(key, "typ") not in PASSIVES:
+            raise SimulationError(f"corner {name!r}: unknown {key} corner {corner[key]!r}")
+    return corner
+
+
+def define_corner(corner):
+    """Make a corner known by name for this process run. The lock's names cannot be taken."""
+    check_corner(corner)
+    name = corner["name"]
+    if any(known["name"] == name for known in _corners(LIMITS)):
+        raise SimulationError(f"corner {name!r} is already a locked corner")
+    if name in _defined and _defined[name] != corner:
+        raise SimulationError(f"corner {name!r} is already defined with other settings")
+    _defined[name] = dict(corner)
+    return name
+
+
 def corner_settings(name):
-    """The corner of that name from the locked limits file."""
-    corners = tomllib.loads(LIMITS.read_text())["corner"]
-    for corner in corners:
-        if corner["name"] == name:
-            return corner
-    raise SimulationError(f"no corner named {name!r} in {LIMITS.name}")
+    """The corner of that name: the locked limits file first, then benches/crossings.toml."""
+    locked = [corner for corner in _corners(LIMITS) if corner.get("name") == name]
+    crossing = []
+    if CROSSINGS.exists():
+        crossing = [corner for corner in _corners(CROSSINGS) if corner.get("name") == name]
+    if locked and crossing:
+        raise SimulationError(f"corner {name!r} is both a locked corner and a crossing")
+    if locked or crossing:
+        return check_corner((locked or crossing)[0])
+    if name in _defined:
+        return _defined[name]
+    raise SimulationError(f"no corner named {name!r} in {LIMITS.name} or {CROSSINGS.name}")
 
 
 def corner_name():
@@ -40,7 +89,11 @@ def corner_name():
 
 def header_text(name):
     """Models, temperature and supply of a corner, for runs outside signoff."""
-    corner = corner_settings(name)
+    return corner_header(corner_settings(name))
+
+
+def corner_header(corner):
+    name = corner["name"]
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / MODELS
     res = {"wcs": "res_wcs", "bcs": "res_bcs"}.get(corner.get("res"), "res_typ")
     cap = {"wcs": "cap_wcs", "bcs": "cap_bcs"}.get(corner.get("cap"), "cap_typ")
@@ -88,7 +141,8 @@ class Session:
     """One run folder. Under signoff it takes the header and cells that signoff wrote."""
 
     def __init__(self, folder=None, corner=None):
-        self.folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run")
+        # ngspice runs inside the folder, so a relative folder would break the header's include
+        self.folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run").resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.corner = corner or corner_name()
         if os.environ.get("SIGNOFF_HEADER") and corner is None:

@@ -82,7 +82,7 @@ echo "c_shift_fF = $&c_shift_fF"
 * tail headroom at code 63
 op
 let margin = 1
-foreach tail xbase.xtail0 xbase.xtail1 xbase.xtail2 xbase.xtail3 xbase.xtail4 xbit5_0.xtail xbit5_1.xtail xbit5_2.xtail xbit5_3.xtail xbit5_4.xtail xbit5_5.xtail xbit5_6.xtail xbit5_7.xtail xbit4_0.xtail xbit4_1.xtail xbit4_2.xtail xbit4_3.xtail xbit3_0.xtail xbit3_1.xtail xbit2_0.xtail xbit1.xtailp xbit1.xtailn xbit0.xtailp xbit0.xtailn
+foreach tail xbase.xunit0.xtail xbase.xunit1.xtail xbase.xunit2.xtail xbase.xunit3.xtail xbase.xunit4.xtail xbit5_0.xtail xbit5_1.xtail xbit5_2.xtail xbit5_3.xtail xbit5_4.xtail xbit5_5.xtail xbit5_6.xtail xbit5_7.xtail xbit4_0.xtail xbit4_1.xtail xbit4_2.xtail xbit4_3.xtail xbit3_0.xtail xbit3_1.xtail xbit2_0.xtail xbit1.xtailp xbit1.xtailn xbit0.xtailp xbit0.xtailn
   let edge = @n.xdut.{$tail}.nsg13_lv_nmos[vds] - @n.xdut.{$tail}.nsg13_lv_nmos[vdss]
   if edge < margin
     let margin = edge

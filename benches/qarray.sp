@@ -1,0 +1,77 @@
+gustel_qarray negative conductance over all 64 Q codes
+* lp and ln held at vdd, differential AC drive
+vdd vdd 0 {vdd}
+vlp lp 0 dc {vdd} ac 0.5
+vln ln 0 dc {vdd} ac 0.5 180
+
+* bias line from a mirror diode, as the bias block feeds it
+ibias vdd bn_q dc 100u
+xdiode bn_q bn_q 0 0 sg13_lv_nmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+
+vqc5 qc5 0 0
+vqc4 qc4 0 0
+vqc3 qc3 0 0
+vqc2 qc2 0 0
+vqc1 qc1 0 0
+vqc0 qc0 0 0
+vpd pd 0 0
+xdut lp ln qc5 qc4 qc3 qc2 qc1 qc0 bn_q pd vdd 0 gustel_qarray
+
+.control
+set num_threads=1
+let freq = 2.44e9
+let g = vector(64)
+let done = vector(64)
+
+* code sources switch between 0 and the supply, read from the deck
+op
+let measured = v(vdd)
+set supply = $&measured
+setplot const
+let code = 0
+while code < 64
+  let level5 = $supply*floor(code/32)
+  let level4 = $supply*(floor(code/16) - 2*floor(code/32))
+  let level3 = $supply*(floor(code/8) - 2*floor(code/16))
+  let level2 = $supply*(floor(code/4) - 2*floor(code/8))
+  let level1 = $supply*(floor(code/2) - 2*floor(code/4))
+  let level0 = $supply*(code - 2*floor(code/2))
+  alter @vqc5[dc] = $&level5
+  alter @vqc4[dc] = $&level4
+  alter @vqc3[dc] = $&level3
+  alter @vqc2[dc] = $&level2
+  alter @vqc1[dc] = $&level1
+  alter @vqc0[dc] = $&level0
+  ac lin 1 $&freq $&freq
+  let g[code] = real(i(vlp))*1e6
+  let done[code] = 1
+  destroy
+  let code = code + 1
+end
+
+* every code must have run, or the steps are stale
+let ran = mean(done)*64
+if ran < 64
+  echo "qarray: only $&ran codes simulated"
+  quit 1
+end
+
+* steps of negative conductance between adjacent codes
+let step = vector(63)
+let k = 0
+while k < 63
+  let step[k] = g[k+1] - g[k]
+  let k = k + 1
+end
+let step_max_us = vecmax(step)
+let step_min_us = vecmin(step)
+let g_code0_us = g[0]
+let g_code63_us = g[63]
+let lsb_us = (g[63] - g[0])/63
+echo "g_code0_us = $&g_code0_us"
+echo "g_code63_us = $&g_code63_us"
+echo "lsb_us = $&lsb_us"
+echo "step_max_us = $&step_max_us"
+echo "step_min_us = $&step_min_us"
+.endc
+.end

@@ -1,0 +1,149 @@
+# Crossing corners
+
+The five locked corners keep the kit's corners together: slow MOS always meets worst-case
+resistors and capacitors, and fast MOS always meets best-case ones. A real wafer can cross them,
+and the supply need not follow the MOS corner either. We therefore run each block's own
+self-check deck and the macro trim at five crossings that the specification's ranges allow
+(1.08 to 1.32 V, -20 to 85 C). They are defined in `benches/crossings.toml` in the same form
+as the locked corners, and `gustel/spice.py` finds a corner name there when the lock does not
+hold it.
+
+| Crossing | MOS | Supply (V) | Temperature (C) | rppd, cap_cmim, hbt | What it stresses |
+|---|---|---|---|---|---|
+| slow_cold_bcs | ss | 1.08 | -20 | bcs | Slow and cold against the least capacitance, so the top of the frequency code |
+| slow_hot_bcs | ss | 1.08 | 85 | bcs | Slow and hot against low resistance, so the input pair's gate bias |
+| fast_hot_low_bcs | ff | 1.08 | 85 | bcs | Fast and hot at low supply, with the least capacitance |
+| fast_hot_low_wcs | ff | 1.08 | 85 | wcs | Fast and hot at low supply, with the most capacitance |
+| fast_cold_wcs | ff | 1.32 | -20 | wcs | Fast and cold against the most capacitance, so the bottom of the frequency code |
+
+The bipolar corner (hbt) is listed for completeness. The macro holds no HBT, so the header
+does not load that library.
+
+## Running it
+
+`make crossings` runs `benches/crossings.py`. For every crossing it runs the five block decks
+(`python3 -m gustel.blocks BLOCK --corner NAME`) and the trim bench exactly as `make trim` runs
+it (`SIGNOFF_CORNER=NAME python3 benches/trim.py`). After each trim it takes one operating
+point of the whole macro at the trimmed codes, because the gm deck biases `vg_in` from a bench
+replica and only the macro sees the bias block's own `vg_in` at the crossing. Each run has its
+own folder, `build/crossings/NAME/RUN/`, with its deck, log and `output.txt`, and the tables
+below are written to `build/crossings/summary.md`. At most two simulations run at once
+(`--jobs 1` halves that). The script exits non-zero when a run fails, when a figure has no
+fresh value or when a specification row (center, bandwidth, rejection) is missed. Misses of the
+design plan's budgets are printed but do not fail the run.
+
+The same script runs the block decks at the locked corners for comparison:
+`python3 benches/crossings.py --corner typical --corner slow_cold --corner slow_hot --corner
+fast_cold --corner fast_hot --run gustel_bias --run gustel_gm --run gustel_capbank --run
+gustel_qarray --run gustel_buffer --out build/crossings/lock`.
+
+## Results
+
+Every figure in this section is from the schematic (transistors with estimated wire loads),
+run on 2026-12-20 with `python3 benches/crossings.py --jobs 1` (the commands of `make
+crossings`, one simulation at a time) on the circuits of this commit. The locked-corner figures
+quoted for comparison come from the second command above, run the same day on the same
+circuits.
+
+### Macro trim
+
+Every crossing trims, and every specification row that the trim bench judges holds. The
+trimmed frequency codes run from 4 to 29, so 2.44 GHz stays at least two codes inside each end
+of the bank.
+
+| Figure | slow_cold_bcs | slow_hot_bcs | fast_hot_low_bcs | fast_hot_low_wcs | fast_cold_wcs |
+|---|---|---|---|---|---|
+| Frequency code fc | 29 | 27 | 26 | 4 | 6 |
+| Q code qc | 9 | 34 | 30 | 29 | 4 |
+| Centre (MHz) | 2438.3 | 2437.2 | 2443.1 | 2436.1 | 2436.5 |
+| -3 dB bandwidth (MHz) | 59.1 | 59.5 | 61.0 | 62.6 | 60.4 |
+| Gain, input pins to mixer input (dB) | 10.5 | 8.9 | 9.3 | 9.2 | 11.9 |
+| Rejection at 200 MHz (dB) | 16.5 | 16.4 | 16.2 | 16.0 | 16.3 |
+| Q codes to the first oscillating code | 9 | 11 | 10 | 11 | 8 |
+| Bandwidth at qc 0 (MHz) | 119 | 258 | 249 | 243 | 91 |
+| AC width at qc 63, oscillating (MHz) | 298 | 109 | 145 | 148 | 392 |
+| Frequency step at the trimmed codes (MHz) | 8.0 | 8.1 | 8.2 | 10.5 | 10.5 |
+| Largest bandwidth step next to qc (MHz) | 6.9 | 6.2 | 6.6 | 6.4 | 8.8 |
+| Active power (mW) | 3.96 | 4.58 | 5.01 | 4.99 | 6.01 |
+| Noise figure, estimate from .noise (dB) | 9.9 | 13.7 | 13.3 | 13.1 | 9.0 |
+
+Code 0 stays wider than 75 MHz and code 63 oscillates everywhere, so the Q range covers the
+crossings. fast_cold_wcs is the tightest case, with the narrowest code 0 (91 MHz), the largest
+bandwidth step (8.8 MHz) and the fewest codes to oscillation (8).
+
+### Input pair headroom in the macro
+
+This is the operating point at the trimmed codes, with `vg_in` from the bias block. The margin
+is the drain-source voltage above the saturation voltage that the model reports.
+
+| Figure | slow_cold_bcs | slow_hot_bcs | fast_hot_low_bcs | fast_hot_low_wcs | fast_cold_wcs |
+|---|---|---|---|---|---|
+| vg_in (V) | 0.867 | 0.822 | 0.743 | 0.781 | 0.902 |
+| Tail margin (mV) | 58 | 15 | 41 | 69 | 180 |
+| Pair margin (mV) | 71 | 88 | 138 | 105 | 237 |
+| Tail current (uA) | 800 | 783 | 866 | 880 | 998 |
+| Input device gm (mS) | 5.72 | 4.97 | 5.21 | 5.28 | 6.46 |
+| Follower sink margin (mV) | 226 | 212 | 294 | 294 | 509 |
+
+### Block decks
+
+These are the figures that can stop a block. The locked corner nearest each crossing is
+slow_cold, slow_hot, fast_hot, fast_hot and fast_cold in turn.
+
+| Block | Figure | slow_cold_bcs | slow_hot_bcs | fast_hot_low_bcs | fast_hot_low_wcs | fast_cold_wcs |
+|---|---|---|---|---|---|---|
+| gustel_bias | bn_q line (uA/um) | 9.24 | 9.10 | 9.95 | 9.95 | 10.92 |
+| gustel_bias | Slowest line to 1% (ns) | 14.2 | 16.1 | 15.1 | 15.1 | 12.5 |
+| gustel_bias | Input gate bias to 1% (ns) | 28.6 | 28.2 | 30.9 | 28.4 | 34.6 |
+| gustel_bias | Power-down current (nA) | 0.16 | 2.0 | 40.1 | 40.1 | 3.5 |
+| gustel_gm | Tail margin, bench replica bias (mV) | 59 | 8 | 18 | 62 | 130 |
+| gustel_gm | Pair margin, bench replica bias (mV) | 72 | 91 | 168 | 117 | 315 |
+| gustel_gm | Differential gm (mS) | 2.42 | 2.13 | 2.16 | 2.23 | 2.55 |
+| gustel_capbank | Range (MHz) | 245 | 245 | 247 | 253 | 257 |
+| gustel_capbank | Largest step (MHz) | 9.2 | 9.2 | 9.2 | 9.6 | 9.7 |
+| gustel_capbank | Largest loss, any code (uS) | 90 | 105 | 96 | 143 | 97 |
+| gustel_capbank | Drains to 1% after wake-up (ns) | 32.7 | 39.0 | 30.4 | 34.7 | 22.4 |
+| gustel_qarray | Negative conductance, code 0 (uS) | 1171 | 1038 | 1082 | 1082 | 1280 |
+| gustel_qarray | Negative conductance, code 63 (uS) | 4862 | 4320 | 4503 | 4498 | 5310 |
+| gustel_qarray | LSB (uS) | 58.6 | 52.1 | 54.3 | 54.2 | 64.0 |
+| gustel_qarray | Step 3 to 4 (LSB) | 1.04 | 0.86 | 0.81 | 0.93 | 1.11 |
+| gustel_qarray | Worst tail margin at code 63 (mV) | 108 | 77 | 158 | 158 | 396 |
+| gustel_qarray | Leakage at code 63 in power-down (nA) | 0.04 | 1.4 | 60.9 | 60.9 | 1.7 |
+| gustel_buffer | Output DC (V) | 0.392 | 0.427 | 0.517 | 0.517 | 0.692 |
+| gustel_buffer | Sink margin (mV) | 229 | 211 | 300 | 300 | 528 |
+| gustel_buffer | Follower margin (mV) | 415 | 326 | 243 | 243 | 361 |
+| gustel_buffer | Gain, tank to mixer input (dB) | -2.83 | -3.17 | -3.09 | -3.13 | -2.60 |
+| gustel_buffer | Power-down current (nA) | 0.0 | 3.2 | 45.2 | 45.2 | 1.5 |
+
+No block stops working at a crossing. Every bias line settles within the 20 ns budget, every
+bank drain within the 60 ns budget, and the largest frequency step stays under 12.5 MHz. The
+power-down currents at fast and 85 C are lower at 1.08 V than at 1.32 V (fast_hot gives 45 nA
+for the bias, 64 nA for the array and 47 nA for the buffer), so the pd_current row stays set by
+fast_hot. The capacitor bank's largest loss (143 uS at fast_hot_low_wcs) stays under the 156 uS
+it reaches at slow_hot.
+
+## Findings
+
+The input pair is the one block that comes close to an edge, and its gate bias is the cause.
+The bias block sets a target (`vgtarget`) one replica Vgs above 15 uA through 18 kohm of rppd,
+and a follower copies it onto `vg_in` with an offset that grows with the supply. An extra
+operating point at fc 15 and qc 16 with `vgtarget` probed (run the same day, schematic) shows
+both effects. Best-case rppd lowers the target by 35 to 46 mV against worst-case at the same
+MOS corner, and at ff and 85 C the follower's offset falls from 135 mV at 1.32 V to 26 mV at
+1.08 V. So `vg_in` drops from 0.887 V at fast_hot to 0.743 V at fast_hot_low_bcs, and the tail
+of the input pair keeps only 41 mV above its saturation edge. The worst crossing is
+slow_hot_bcs, with 15 mV. `benches/crossings.py` now prints `vg_target_v` with the headroom
+point, so the next run records the target too.
+
+The plan budgets 50 mV of tail and sink headroom at slow_cold and 1.08 V. Inside the macro that
+budget is already missed at two locked corners (tail 38 mV at slow_hot, pair 43 mV at
+slow_cold, from `benches/crossings.py`'s headroom point at the datasheet's codes, 2026-12-20,
+schematic), and the crossings make the tail margin smaller still. The gm deck alone reads
+lower margins (8 mV at slow_hot_bcs) because its `vg_in` comes from a bench replica instead of
+the bias block.
+
+We have not mended the input pair. The tail is still saturated, the input device keeps 4.97 mS
+at slow_hot_bcs against the 4.4 mS floor, the trim absorbs the loss and every row holds. A fix
+would move `vg_in` at every corner through the bias block. The case is listed here and in
+`doc/failures.rst` rather than kept as a row, and it should be run again once the layout is
+extracted.
