@@ -61,7 +61,11 @@ project and was run; the last column names it.
        No row sees this because every bench retrims at its own corner.
      - A recorded bench trims at typical, holds the codes and wakes at -20 C and 85 C at ss and
        ff, and the datasheet states the drift allowed between trims.
-     - Open: the drift bench is not built yet.
+     - Covered by ``make drift`` (benches/drift.py, outside CI, schematic), recorded in
+       doc/drift.md. A trim holds the 50 to 70 MHz window for about 6.5 K and 100 mV, and the
+       held codes oscillate after about 40 K of cooling, which the wake-up transient at -20 C
+       shows as a steady limit cycle. The datasheet gives the retrim rule. The design itself
+       does not track temperature, so the finding stands as a limit of this revision.
    * - DR-6
      - medium
      - The ring-down envelope 20 ns after the pulse is about 32 uV, so at default tolerances the
@@ -93,8 +97,10 @@ project and was run; the last column names it.
      - LSB MIM of 30 fF a side, about 310 MHz of range, a step of at most 12.5 MHz at the trimmed
        code, fixed MIM re-centred on the assembled macro.
      - trim bench prints fcode and freq_step_mhz at every corner (signoff run
-       signoff/gustel.toml). The bank gives 257 MHz of range rather than 310 MHz (doc/failures.rst), and 2.44 GHz lies at codes 4 to 29
-       over the corners after re-centring.
+       signoff/gustel.toml, extracted Q array). The first bank gave 257 MHz of range rather
+       than 310 MHz (doc/failures.rst). Its plates and switches were widened by 10% and the fixed
+       MIM re-centred after the Q array's extraction, so 2.44 GHz lies at codes 5 to 27 over
+       the corners, with at least four codes of room at both ends.
    * - DR-10
      - low
      - With the array at gm/Id near 12 the in-band P1dB lands near -33 dBm.
@@ -114,5 +120,8 @@ project and was run; the last column names it.
        the step at every code 4k-1 to 4k is 1.5 LSB.
      - gm R at most 0.5 in bits 1 and 0, and a step budget of 10 MHz at any corner.
      - trim bench prints q_step_mhz, the largest bandwidth step next to the trimmed Q code, at
-       every corner (signoff run signoff/gustel.toml); benches/blocks/gustel_qarray.sp prints
-       the steps at the bit boundaries.
+       every corner (signoff run signoff/gustel.toml); the locked step row and the project's
+       step_min row hold every step of the extracted array between 15 and 89 uS at every corner
+       over 8 mismatch samples (signoff run signoff/gustel_qarray.toml). The degeneration
+       resistors of bits 1 and 0 were shortened by a fifth after the first extracted run missed
+       the step row at slow_cold (doc/failures.rst).

@@ -93,3 +93,12 @@ Q array deck slow under reset
   corner libraries, about 2 s a code. The code sources are now changed with alter. One run takes
   about 65 s on the extracted netlist, mostly in the operating point of its 561 devices, half of
   which are the shorted dummies.
+
+Frequency code room after extraction
+  With the extracted Q array in the macro (about 51 fF of wiring a side on lp and ln), the trim
+  put 2.44 GHz at fc 1 at slow_hot and fc 25 at fast_cold (`signoff sim signoff/gustel.toml
+  trim --corner NAME --samples 0`, 2026-12-20). Re-centring the fixed MIM alone would have left
+  2.44 GHz at codes 3 and 28, exactly three codes from each end, because the corners spread
+  over 24 codes of a 257 MHz bank. The bank's plates and switch widths were widened by 10%,
+  which keeps each bit's Ron times C, and the fixed MIM went from 17.93 um to 17.40 um plates.
+  The same trims now land on codes 5 (slow_hot) to 27 (fast_cold).
