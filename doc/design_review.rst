@@ -97,10 +97,11 @@ project and was run; the last column names it.
      - LSB MIM of 30 fF a side, about 310 MHz of range, a step of at most 12.5 MHz at the trimmed
        code, fixed MIM re-centred on the assembled macro.
      - trim bench prints fcode and freq_step_mhz at every corner (signoff run
-       signoff/gustel.toml, extracted Q array). The first bank gave 257 MHz of range rather
-       than 310 MHz (doc/failures.rst). Its plates and switches were widened by 10% and the fixed
-       MIM re-centred after the Q array's extraction, so 2.44 GHz lies at codes 5 to 27 over
-       the corners, with at least four codes of room at both ends.
+       signoff/gustel.toml). The first bank gave 257 MHz of range rather than 310 MHz
+       (doc/failures.rst). Its plates and switches were widened by 10% and the fixed MIM
+       re-centred after the Q array's extraction. 2.44 GHz lies at codes 4 to 26 over the
+       corners in the CI run (schematic array with its extracted wiring as wire load), and at 5
+       to 27 in trims on the extracted array, so at least four codes of room stay at both ends.
    * - DR-10
      - low
      - With the array at gm/Id near 12 the in-band P1dB lands near -33 dBm.

@@ -24,29 +24,51 @@ powers down to leakage between receive windows and wakes within 150 ns.
 
 ## Results
 
-Figures come from the schematic (transistors with estimated wire loads, no layout extracted
-yet) in `signoff run signoff/gustel.toml`, run 2026-12-20 on the circuits of this commit. The
-ring-down ratios outside the mismatch samples come from `signoff sim signoff/gustel.toml
-ringdown --corner NAME --samples 0` on the same circuits. Mismatch figures are over the
-fixed-seed samples at typical. Per-corner values are in `doc/datasheet.md`.
+The macro figures come from `signoff run signoff/gustel.toml` in the CI run of 2026-12-20 on a
+clean clone of commit e222639, whose circuits this commit keeps. The macro benches simulate every block's schematic
+(transistors with estimated wire loads), with the drawn Q array's extracted wiring carried as a
+wire load. Mismatch figures are over the fixed-seed samples at typical. The Q array's own rows
+come from `signoff run signoff/gustel_qarray.toml` in the same CI run, on the extracted layout.
+Per-corner values are in `doc/datasheet.md`.
 
-| Row | Limit | Typical | Worst case | Status |
-|---|---|---|---|---|
-| center | 2430 to 2450 MHz | 2441.1 MHz | 2435.6 MHz (slow_cold), 2441.9 MHz (typical, 8 mismatch samples) | met |
-| bandwidth | 50 to 70 MHz | 59.5 MHz | 56.7 MHz (fast_cold), 63.2 MHz (typical, 8 mismatch samples) | met |
-| ringdown | at most 0.1 | 5.3e-10 | 2.0e-7 (fast_cold), 4.3e-8 (typical, 4 mismatch samples) | met |
-| wakeup | at most 150 ns | 26.7 ns | 31.2 ns (slow_hot) | met |
-| pd_current | at most 1 uA at fast_hot | | 0.254 uA (fast_hot, qc 0 and fc 0) | met |
-| power | at most 9 mW at typical | 5.21 mW | | met |
-| gain | at least 0 dB at typical | 10.6 dB | | met |
-| rejection | at least 14 dB | 16.4 dB | 16.4 dB (typical) | met |
-| model_bw | at most 10% | | | not met: the Verilog-A model is not built yet (pending) |
-| noise_figure (stretch) | at most 15 dB at typical | 11.0 dB (estimate from .noise) | | met |
-| p1db (stretch) | at least -30 dBm | | | not measured: comes from the model (pending) |
+| Row | Limit | Typical | Worst case | Source | Status |
+|---|---|---|---|---|---|
+| center, center_corners | 2430 to 2450 MHz | 2441.3 MHz | 2437.5 MHz (slow_cold), 2443.5 MHz (fast_hot), 2440.8 to 2441.9 MHz (8 samples) | schematic | met |
+| bandwidth, bandwidth_corners | 50 to 70 MHz | 59.6 MHz | 56.1 MHz (fast_cold), 62.6 MHz (fast_hot), 59.1 to 63.2 MHz (8 samples) | schematic | met |
+| ringdown, ringdown_corners | at most 0.1 | 8.6e-8 | 8.6e-8 (typical), 6.1e-8 (typical, 4 samples) | schematic | met |
+| wakeup | at most 150 ns | 26.9 ns | 31.8 ns (slow_hot) | schematic | met |
+| pd_current | at most 1 uA at fast_hot | | 0.254 uA (fast_hot, every bit clear) | schematic | met |
+| power | at most 9 mW at typical | 5.21 mW | | schematic | met |
+| gain | at least 0 dB at typical | 10.6 dB | | schematic | met |
+| rejection | at least 14 dB | 16.4 dB | 16.0 dB (fast_hot) | schematic | met |
+| step (Q array) | at most 89 uS at every corner, 8 samples each | | 82.4 uS (slow_cold) | extracted | met |
+| step_min (Q array, project row) | at least 15 uS | | 24.8 uS (fast_hot) | extracted | met |
+| model_bw | at most 10% | | | model | not met: the Verilog-A model is not built yet (pending) |
+| noise_figure (stretch) | at most 15 dB at typical | 11.2 dB (estimate from .noise, 290 K source) | | schematic | met |
+| p1db (stretch) | at least -30 dBm | | | model | not measured: comes from the model (pending) |
 
-Only the center, bandwidth and ringdown rows run with mismatch, and signoff judges a row with
-samples at the typical corner alone. The project configuration adds center_corners,
-bandwidth_corners and ringdown_corners, which hold the same limits at every corner.
+The Q array figures are from its own bench at 5 corners and 8 samples each: steps between
+adjacent codes lie between 24.8 and 82.4 uS, and the LSB is 51 to 65 uS. The crossing runs
+(doc/crossings.md) and the drift run (doc/drift.md) are outside CI and name their own runs.
+
+## Q array layout
+
+The Q array is the one drawn block. `layout/qarray.py` places 22 unit slots in two rows as a
+common-centroid array inside a ring of 30 dummy units whose every terminal sits on vss. Bits 5,
+4 and 3 are centred exactly, the base's odd unit lies 0.1 row pitch off centre and bit 2 half a
+row pitch off, and the half and quarter cells sit in the middle. Each unit's cross-coupled pair
+is drawn mirrored onto two tracks, and the two rows swap which track goes to lp, so both tank
+nodes see the same wiring. The enable logic sits to the left. The floorplan grid heads the script.
+
+![Q array layout](doc/qarray_layout.png)
+
+`signoff run signoff/gustel_qarray.toml` (CI, 2026-12-20, extracted) finds no DRC error and an
+LVS match of 181 devices and 12 ports, on 3586 um2. Extraction gives 51 fF of wiring a side on
+lp and ln (28 fF of it between them) and 51 fF on bn_q. The macro benches still simulate the
+array's schematic with that wiring as a wire load. On the extracted netlist (561 devices, half
+of them dummies) the ring-down and wake-up benches ran past
+signoff's 30-minute bench limit in a CI run that shared the machine with the crossing and drift
+runs. Their time on an idle machine was not measured. The item is listed in `signoff/pending`.
 
 ## Commands
 
@@ -55,13 +77,22 @@ Two commands set up and run everything on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | Trims the filter at the typical corner and prints its response figures (`make CORNER=slow_cold` for another corner) |
-| `make test` | Runs the unit tests, then `signoff run` on every configuration in `signoff/` |
+| `make test` | Runs the unit tests, draws the Q array, then runs `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs what these need and runs `make test`. `make blocks CORNER=...` runs each
-block's own self-check deck at one corner.
+`.ci/run` installs what these need and runs `make test`. Other targets, outside CI:
 
-The project needs the `signoff` tool, ngspice 45, Python 3 with NumPy and pytest, and the IHP
-SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` means the
+| Target | What it does |
+|---|---|
+| `make layout` | Draws the Q array into `build/gds/gustel_qarray.gds` (`layout/qarray.py`) |
+| `make layout-png` | Renders `doc/qarray_layout.png` from that GDS (`layout/render.py`) |
+| `make blocks CORNER=...` | Runs each block's own self-check deck at one corner |
+| `make crossings` | Block decks and the trim at the crossing corners of `benches/crossings.toml` (doc/crossings.md) |
+| `make drift` | Trims at 27 C and 1.20 V, holds the codes over temperature and supply (doc/drift.md) |
+| `make plots` | The datasheet's response plot |
+
+The project needs the `signoff` tool, ngspice 45, KLayout with its Python module, Magic and
+Netgen (which signoff runs for DRC, LVS and extraction), Python 3 with NumPy and pytest, and the
+IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` means the
 design is signed off. `SIGNOFF OPEN` means every failing item is listed in `signoff/pending`,
 which CI prints.
 
@@ -69,12 +100,12 @@ which CI prints.
 
 | Cell | File | What it holds |
 |---|---|---|
-| gustel | circuits/gustel.spice | Macro top and the estimated wire loads |
+| gustel | circuits/gustel.spice | Macro top and the estimated wire loads, including the Q array's extracted wiring |
 | gustel_bias | circuits/gustel_bias.spice | Reference diode, PMOS cascode mirrors, one diode per tail bias line, input gate bias, power-down switches |
 | gustel_gm | circuits/gustel_gm.spice | Cascoded NMOS input pair with AC-coupled gates and a mirrored tail |
 | gustel_coil | circuits/gustel_coil.spice | Lumped coil model, two 1.5 nH halves, Q of 8 at 2.44 GHz and 27 C, 3800 ppm/K |
 | gustel_capbank | circuits/gustel_capbank.spice | Fixed MIM and 5 binary switched MIM bits a side with gated pull-ups |
-| gustel_qarray | circuits/gustel_qarray.spice | Base pair, 4 binary groups of unit cells and 2 degenerated fractional cells |
+| gustel_qarray | circuits/gustel_qarray.spice, layout/qarray.py | Base of 5 unit cells, 4 binary groups of unit cells and 2 degenerated fractional cells, drawn as a common-centroid array with a dummy ring |
 | gustel_buffer | circuits/gustel_buffer.spice | NMOS source followers with mirrored sinks and power-down headers |
 
 ## Ports
@@ -92,6 +123,8 @@ which CI prints.
 
 ## Layout of the repository
 
-`circuits/` blocks, `benches/` signoff benches, block self-check decks and the bench fixture,
-`gustel/` measurement, trim and simulation code, `signoff/` configuration and the pending list,
-`tests/` unit tests, `doc/` design review, datasheet and design failures.
+`circuits/` blocks, `layout/` the Q array's drawing and render scripts, `benches/` signoff
+benches, block self-check decks, the bench fixture and the crossing and drift runs, `gustel/`
+measurement, trim and simulation code, `signoff/` configurations and the pending list,
+`tests/` unit tests and planted faults (`tests/faults/`), `doc/` design review, datasheet,
+crossings, drift, design failures and plots.

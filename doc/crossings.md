@@ -40,32 +40,35 @@ gustel_qarray --run gustel_buffer --out build/crossings/lock`.
 ## Results
 
 Every figure in this section is from the schematic (transistors with estimated wire loads),
-run on 2026-12-20 with `python3 benches/crossings.py --jobs 1` (the commands of `make
-crossings`, one simulation at a time) on the circuits of this commit. The locked-corner figures
-quoted for comparison come from the second command above, run the same day on the same
-circuits.
+run on 2026-12-20 with `python3 benches/crossings.py --jobs 2` (the commands of `make
+crossings`) on the circuits of commit f93cf44. Those circuits hold the widened capacitor bank
+and the re-centred fixed MIM, but the macro top then carried 19 fF of bus on lp and ln without
+the drawn Q array's extracted wiring. The top now carries 98 fF a side (circuits/gustel.spice),
+which lowers every centre by about three frequency codes at the same codes, so the trims below
+land about three codes higher than the present top would. Bandwidths, Q codes and every block
+deck are unaffected. The locked-corner figures quoted for comparison come from the second
+command above, run the same day on the circuits before the bank was widened.
 
 ### Macro trim
 
 Every crossing trims, and every specification row that the trim bench judges holds. The
-trimmed frequency codes run from 4 to 29, so 2.44 GHz stays at least two codes inside each end
-of the bank.
+trimmed frequency codes run from 7 to 30 on that top, so about 4 to 27 on the present one.
 
 | Figure | slow_cold_bcs | slow_hot_bcs | fast_hot_low_bcs | fast_hot_low_wcs | fast_cold_wcs |
 |---|---|---|---|---|---|
-| Frequency code fc | 29 | 27 | 26 | 4 | 6 |
+| Frequency code fc | 30 | 28 | 28 | 7 | 9 |
 | Q code qc | 9 | 34 | 30 | 29 | 4 |
-| Centre (MHz) | 2438.3 | 2437.2 | 2443.1 | 2436.1 | 2436.5 |
-| -3 dB bandwidth (MHz) | 59.1 | 59.5 | 61.0 | 62.6 | 60.4 |
-| Gain, input pins to mixer input (dB) | 10.5 | 8.9 | 9.3 | 9.2 | 11.9 |
-| Rejection at 200 MHz (dB) | 16.5 | 16.4 | 16.2 | 16.0 | 16.3 |
-| Q codes to the first oscillating code | 9 | 11 | 10 | 11 | 8 |
-| Bandwidth at qc 0 (MHz) | 119 | 258 | 249 | 243 | 91 |
-| AC width at qc 63, oscillating (MHz) | 298 | 109 | 145 | 148 | 392 |
-| Frequency step at the trimmed codes (MHz) | 8.0 | 8.1 | 8.2 | 10.5 | 10.5 |
-| Largest bandwidth step next to qc (MHz) | 6.9 | 6.2 | 6.6 | 6.4 | 8.8 |
+| Centre (MHz) | 2442 | 2442 | 2440 | 2442 | 2440 |
+| -3 dB bandwidth (MHz) | 59.4 | 58.9 | 62.6 | 62.6 | 60.9 |
+| Gain, input pins to mixer input (dB) | 10.5 | 9.1 | 9.1 | 9.2 | 11.9 |
+| Rejection at 200 MHz (dB) | 16.4 | 16.5 | 16.0 | 16.0 | 16.2 |
+| Q codes to the first oscillating code | 9 | 11 | 11 | 10 | 8 |
+| Bandwidth at qc 0 (MHz) | 120 | 259 | 251 | 244 | 92 |
+| AC width at qc 63, oscillating (MHz) | 299 | 110 | 143 | 149 | 394 |
+| Frequency step at the trimmed codes (MHz) | 8.9 | 8.9 | 8.9 | 11.7 | 11.7 |
+| Largest bandwidth step next to qc (MHz) | 7.1 | 6.4 | 6.9 | 6.6 | 7.9 |
 | Active power (mW) | 3.96 | 4.58 | 5.01 | 4.99 | 6.01 |
-| Noise figure, estimate from .noise (dB) | 9.9 | 13.7 | 13.3 | 13.1 | 9.0 |
+| Noise figure, estimate from .noise, 290 K source (dB) | 10.0 | 13.7 | 13.3 | 13.1 | 9.0 |
 
 Code 0 stays wider than 75 MHz and code 63 oscillates everywhere, so the Q range covers the
 crossings. fast_cold_wcs is the tightest case, with the narrowest code 0 (91 MHz), the largest
@@ -99,14 +102,14 @@ slow_cold, slow_hot, fast_hot, fast_hot and fast_cold in turn.
 | gustel_gm | Tail margin, bench replica bias (mV) | 59 | 8 | 18 | 62 | 130 |
 | gustel_gm | Pair margin, bench replica bias (mV) | 72 | 91 | 168 | 117 | 315 |
 | gustel_gm | Differential gm (mS) | 2.42 | 2.13 | 2.16 | 2.23 | 2.55 |
-| gustel_capbank | Range (MHz) | 245 | 245 | 247 | 253 | 257 |
-| gustel_capbank | Largest step (MHz) | 9.2 | 9.2 | 9.2 | 9.6 | 9.7 |
-| gustel_capbank | Largest loss, any code (uS) | 90 | 105 | 96 | 143 | 97 |
-| gustel_capbank | Drains to 1% after wake-up (ns) | 32.7 | 39.0 | 30.4 | 34.7 | 22.4 |
+| gustel_capbank | Range (MHz) | 277 | 277 | 279 | 286 | 291 |
+| gustel_capbank | Largest step (MHz) | 10.7 | 10.7 | 10.7 | 11.2 | 11.3 |
+| gustel_capbank | Largest loss, any code (uS) | 97 | 113 | 104 | 155 | 105 |
+| gustel_capbank | Drains to 1% after wake-up (ns) | 35.9 | 42.8 | 33.5 | 38.2 | 24.6 |
 | gustel_qarray | Negative conductance, code 0 (uS) | 1171 | 1038 | 1082 | 1082 | 1280 |
-| gustel_qarray | Negative conductance, code 63 (uS) | 4862 | 4320 | 4503 | 4498 | 5310 |
+| gustel_qarray | Negative conductance, code 63 (uS) | 4867 | 4325 | 4509 | 4504 | 5318 |
 | gustel_qarray | LSB (uS) | 58.6 | 52.1 | 54.3 | 54.2 | 64.0 |
-| gustel_qarray | Step 3 to 4 (LSB) | 1.04 | 0.86 | 0.81 | 0.93 | 1.11 |
+| gustel_qarray | Step 3 to 4 (LSB) | 0.95 | 0.76 | 0.71 | 0.80 | 0.98 |
 | gustel_qarray | Worst tail margin at code 63 (mV) | 108 | 77 | 158 | 158 | 396 |
 | gustel_qarray | Leakage at code 63 in power-down (nA) | 0.04 | 1.4 | 60.9 | 60.9 | 1.7 |
 | gustel_buffer | Output DC (V) | 0.392 | 0.427 | 0.517 | 0.517 | 0.692 |
@@ -116,11 +119,11 @@ slow_cold, slow_hot, fast_hot, fast_hot and fast_cold in turn.
 | gustel_buffer | Power-down current (nA) | 0.0 | 3.2 | 45.2 | 45.2 | 1.5 |
 
 No block stops working at a crossing. Every bias line settles within the 20 ns budget, every
-bank drain within the 60 ns budget, and the largest frequency step stays under 12.5 MHz. The
+bank drain within the 60 ns budget, and the largest frequency step stays under 12.5 MHz (11.3 MHz). The
 power-down currents at fast and 85 C are lower at 1.08 V than at 1.32 V (fast_hot gives 45 nA
 for the bias, 64 nA for the array and 47 nA for the buffer), so the pd_current row stays set by
-fast_hot. The capacitor bank's largest loss (143 uS at fast_hot_low_wcs) stays under the 156 uS
-it reaches at slow_hot.
+fast_hot. The capacitor bank's largest loss is 155 uS at fast_hot_low_wcs, against a 100 uS budget in
+the plan. The trim absorbs it, and the bandwidth row holds there.
 
 ## Findings
 
@@ -145,5 +148,5 @@ the bias block.
 We have not mended the input pair. The tail is still saturated, the input device keeps 4.97 mS
 at slow_hot_bcs against the 4.4 mS floor, the trim absorbs the loss and every row holds. A fix
 would move `vg_in` at every corner through the bias block. The case is listed here and in
-`doc/failures.rst` rather than kept as a row, and it should be run again once the layout is
-extracted.
+`doc/failures.rst` rather than kept as a row, and it should be run again once the macro benches
+simulate the extracted Q array.

@@ -6,16 +6,17 @@ array raises the loaded Q to about 40, so the passband is about 60 MHz wide at 2
 the centre and the bandwidth are trimmed by static codes. The filter powers down to leakage and
 wakes within 150 ns.
 
-All figures below are schematic figures (transistors with estimated wire loads, no layout
-extracted yet) from `signoff run signoff/gustel.toml` on 2026-12-20, except the ring-down
-ratios at each corner, which come from `signoff sim signoff/gustel.toml ringdown --corner NAME
---samples 0` on the same circuits. The noise figure is an estimate from an ngspice .noise
-analysis. Nothing here comes from the Verilog-A model, which
-is not built yet.
+All figures below come from the CI run of `signoff run signoff/gustel.toml` on 2026-12-20, on a
+clean clone of commit e222639. The
+macro benches simulate every block's schematic (transistors with estimated wire loads), and the
+drawn Q array's extracted wiring is carried as a wire load on lp, ln and bn_q. The noise figure
+is an estimate from an ngspice .noise analysis, with the source held at 290 K. Nothing here
+comes from the Verilog-A model, which is not built yet.
 
 ![Trimmed response at typical](response_typical.png)
 
-The plot is written by `doc/plots.py` (`make plots`) from its own trim at typical.
+The plot is written by `doc/plots.py` (`make plots`) from its own trim at typical, on the
+circuits before the bank was widened. It was not redrawn for this revision.
 
 ## Operating conditions
 
@@ -36,20 +37,20 @@ the fast ones.
 
 | Figure | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Frequency code fc | 15 | 6 | 4 | 29 | 27 |
-| Q code qc | 16 | 8 | 33 | 5 | 27 |
-| Centre (MHz) | 2441.1 | 2435.6 | 2438.8 | 2438.6 | 2438.4 |
-| -3 dB bandwidth (MHz) | 59.5 | 59.6 | 57.4 | 56.7 | 57.2 |
-| Gain, input pins to mixer input (dB) | 10.6 | 10.5 | 9.3 | 12.3 | 10.8 |
-| Rejection at 200 MHz, worse side (dB) | 16.4 | 16.4 | 16.8 | 16.8 | 16.7 |
-| Active power (mW) | 5.21 | 3.94 | 4.56 | 6.05 | 6.80 |
-| Noise figure, estimate (dB) | 11.0 | 10.4 | 12.6 | 9.7 | 11.9 |
-| Q codes to the first oscillating code | 9 | 9 | 10 | 8 | 9 |
+| Frequency code fc | 14 | 6 | 4 | 26 | 24 |
+| Q code qc | 16 | 8 | 32 | 5 | 26 |
+| Centre (MHz) | 2441.3 | 2437.5 | 2443.4 | 2441.4 | 2443.5 |
+| -3 dB bandwidth (MHz) | 59.6 | 59.5 | 62.3 | 56.1 | 62.6 |
+| Gain, input pins to mixer input (dB) | 10.6 | 10.5 | 8.7 | 12.4 | 10.1 |
+| Rejection at 200 MHz, worse side (dB) | 16.4 | 16.4 | 16.1 | 16.9 | 16.0 |
+| Active power (mW) | 5.21 | 3.94 | 4.53 | 6.05 | 6.74 |
+| Noise figure, estimate, 290 K source (dB) | 11.2 | 9.8 | 13.5 | 9.2 | 12.8 |
+| Q codes to the first oscillating code | 9 | 9 | 11 | 8 | 10 |
 | Bandwidth at qc 0 (MHz) | 168 | 113 | 249 | 95 | 239 |
-| Frequency step at the trimmed codes (MHz) | 9.3 | 10.3 | 10.4 | 8.1 | 8.2 |
-| Largest bandwidth step next to the trimmed qc (MHz) | 6.7 | 7.5 | 6.0 | 7.8 | 7.1 |
-| Wake-up to within 1 dB (ns) | 26.7 | 30.2 | 31.2 | 23.9 | 24.7 |
-| Ring-down envelope ratio, 200 ns over 40 ns | 5.3e-10 | 7.1e-9 | 8.9e-10 | 2.0e-7 | 9.1e-9 |
+| Frequency step at the trimmed codes (MHz) | 10.3 | 11.4 | 11.5 | 9.0 | 9.1 |
+| Largest bandwidth step next to the trimmed qc (MHz) | 7.0 | 6.8 | 6.1 | 8.1 | 7.4 |
+| Wake-up to within 1 dB (ns) | 26.9 | 31.6 | 31.8 | 24.0 | 24.2 |
+| Ring-down envelope ratio, 200 ns over 40 ns | 8.6e-08 | 2.8e-08 | 3.2e-10 | 2.8e-09 | 2.1e-09 |
 
 The ring-down ratios are far below the 0.1 limit. At 57 to 60 MHz of bandwidth the envelope
 falls by about e^-28 in 160 ns, so the 200 ns envelope of the pulse response lies at the
@@ -57,10 +58,11 @@ simulator's numerical floor and the printed ratio measures that floor. The ringd
 checks that the 40 ns envelope is at least 100 times the floor.
 
 Power-down supply current at fast_hot is 0.254 uA (every code bit clear) and 0.252 uA (every
-bit set). The reference pin rises to vdd in power-down and draws no current from the macro.
+bit set). The reference pin rises to vdd in power-down, and 23 nA of the bench's 20 uA mirror
+still flows into it.
 
 Over 8 fixed-seed mismatch samples at typical, each retrimmed, the centre lies between 2440.8
-and 2441.9 MHz and the bandwidth between 60.5 and 63.2 MHz.
+and 2441.9 MHz and the bandwidth between 59.1 and 63.2 MHz.
 
 ## Trimming
 
@@ -72,24 +74,41 @@ bench trim reads the sign of the net conductance from the real part of the lp-ln
 never keeps an unstable code. A receiver trimming on silicon must likewise stop raising qc at
 the first code that rings on its own.
 
-The trimmed codes sit 8 to 10 Q codes below the first code that oscillates at every corner.
+The trimmed codes sit 8 to 11 Q codes below the first code that oscillates at every corner.
 
 ## Power-down and wake-up
 
 With pd high every tail, bias line and the reference pin are off, and every vdd-to-vss path has
 two off devices in series. After pd falls, the input-pair gates are bypassed to their bias for
 about 25 ns (an RC of 100 kohm and 0.3 pF in gustel_gm), and a -45 dBm centre tone at the
-output is within 1 dB of its final amplitude after 24 to 31 ns. The wake-up bench reads each
+output is within 1 dB of its final amplitude after 24.0 to 31.8 ns. The wake-up bench reads each
 bias line through a replica and finds at most 1.5% overshoot of tail current (slow_cold, 0.2%
 at typical). The bias block's own deck (benches/blocks/gustel_bias.sp, dummy tails with drains
 on vdd) settles the lines within 1% in 9 to 14 ns at typical; the settling of the lines inside
 the macro is not printed by any bench yet.
 
+## Drift with the codes held
+
+A trim holds only near its own temperature and supply, because the coil's loss rises with
+temperature and the Q array's current does not follow it. With the codes held, the bandwidth
+moves about 1.5 MHz/K and -0.095 MHz/mV while the centre stays within 2 MHz. The receiver must
+follow these rules (from `make drift`, schematic, doc/drift.md):
+
+| Rule | Figure |
+|---|---|
+| A trim at 60 MHz stays within 50 to 70 MHz | about 6.5 K either way, and about 100 mV of supply either way |
+| Retrim qc after | 6 K or 100 mV of change since the last trim |
+| Held codes oscillate after wake-up | about 40 K of cooling below the trim temperature (onset -11.8 to -13.4 C after a trim at 27 C) |
+| Q codes from the trimmed code to oscillation at the trim point | 9 or 10, one code used up every 4.5 K of cooling |
+| Frequency code | needs no retrim for drift |
+
 ## Limits of this revision
 
-- The filter is trimmed at each corner. How far temperature may drift before a retrim is not
-  characterised yet. The design plan estimates that the net conductance moves about 17 uS/K
-  with the codes held, so a filter trimmed near 60 MHz would oscillate after roughly 30 K of
-  cooling. No run has measured this yet.
+- The Q array is drawn and passes DRC and LVS, but the macro benches simulate its schematic with
+  the extracted wiring as a wire load, because the transient benches on the extracted netlist
+  ran past signoff's bench time limit. The other five blocks have no layout yet.
+- The filter does not track temperature. A held trim oscillates after about 40 K of cooling, so
+  the receiver must retrim as above.
+- The input pair's tail keeps less than the plan's 50 mV of headroom at slow_hot (38 mV) and at
+  the slow_hot_bcs crossing (15 mV). Every row still holds (doc/crossings.md).
 - In-band compression and intercepts will come from the Verilog-A model, which is not built yet.
-- No layout exists yet, so every figure is from the schematic.

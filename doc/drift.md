@@ -34,50 +34,52 @@ The tables are written to `build/drift/summary.md`. The script exits non-zero wh
 fails or a point has no measurable passband.
 
 All figures here are from the schematic (transistors with estimated wire loads), run on
-2026-12-20 with `python3 benches/drift.py` (the command of `make drift`) on the circuits of
-this commit.
+2026-12-20 with `make drift` (`python3 benches/drift.py --jobs 2`) on the circuits of commit
+f93cf44. That top carried 19 fF of bus on lp and ln without the drawn Q array's extracted
+wiring. The present top carries 98 fF a side, which lowers the centre at the same codes by about
+three frequency codes. The trim takes that up, and the held-code bandwidths do not depend on it.
 
 ## Results
 
-Each process trims to the same Q code within one, and the trimmed codes are nine Q codes below
-the first code that oscillates at 1.20 V and 27 C.
+Each process trims to the same Q code within one, and the trimmed codes are nine or ten Q codes
+below the first code that oscillates at 1.20 V and 27 C.
 
 | Process | Passives | fc | qc | Centre (MHz) | Bandwidth (MHz) |
 |---|---|---|---|---|---|
-| tt | typical | 15 | 16 | 2439.1 | 59.9 |
-| ss | wcs | 5 | 16 | 2439.6 | 60.0 |
-| ff | bcs | 28 | 15 | 2437.6 | 58.9 |
+| tt | typical | 17 | 16 | 2445.1 | 59.9 |
+| ss | wcs | 8 | 16 | 2444.9 | 60.1 |
+| ff | bcs | 29 | 15 | 2441.7 | 58.1 |
 
 ### Temperature at 1.20 V
 
 | Temperature (C) | tt centre (MHz) | tt bandwidth (MHz) | ss centre (MHz) | ss bandwidth (MHz) | ff centre (MHz) | ff bandwidth (MHz) |
 |---|---|---|---|---|---|---|
-| -20 | 2440.9 | 9.8 (oscillates) | 2441.6 | 9.6 (oscillates) | 2439.3 | 10.9 (oscillates) |
-| -10 | 2440.5 | 4.7 | 2441.1 | 4.9 | 2438.9 | 3.6 |
-| 0 | 2440.1 | 19.4 | 2440.7 | 19.6 | 2438.5 | 18.3 |
-| 10 | 2439.7 | 34.3 | 2440.3 | 34.4 | 2438.2 | 33.2 |
-| 20 | 2439.4 | 49.3 | 2439.9 | 49.4 | 2437.9 | 48.3 |
-| 27 | 2439.1 | 59.9 | 2439.6 | 60.0 | 2437.6 | 58.9 |
-| 30 | 2439.0 | 64.5 | 2439.5 | 64.5 | 2437.6 | 63.4 |
-| 40 | 2438.7 | 79.7 | 2439.2 | 79.7 | 2437.3 | 78.7 |
-| 50 | 2438.4 | 95.1 | 2438.8 | 95.0 | 2437.0 | 94.0 |
-| 60 | 2438.1 | 110.4 | 2438.5 | 110.3 | 2436.8 | 109.4 |
-| 70 | 2437.9 | 125.8 | 2438.2 | 125.6 | 2436.6 | 124.8 |
-| 80 | 2437.6 | 141.2 | 2437.9 | 140.9 | 2436.4 | 140.2 |
-| 85 | 2437.5 | 148.8 | 2437.7 | 148.6 | 2436.3 | 147.9 |
+| -20 | 2446.8 | 10.0 (oscillates) | 2446.9 | 9.6 (oscillates) | 2443.4 | 11.9 (oscillates) |
+| -10 | 2446.4 | 4.6 | 2446.4 | 4.9 | 2443.0 | 2.7 |
+| 0 | 2446.0 | 19.3 | 2446.0 | 19.6 | 2442.6 | 17.4 |
+| 10 | 2445.6 | 34.2 | 2445.6 | 34.5 | 2442.3 | 32.4 |
+| 20 | 2445.3 | 49.3 | 2445.2 | 49.5 | 2441.9 | 47.5 |
+| 27 | 2445.1 | 59.9 | 2444.9 | 60.1 | 2441.7 | 58.1 |
+| 30 | 2445.0 | 64.5 | 2444.8 | 64.7 | 2441.6 | 62.7 |
+| 40 | 2444.6 | 79.8 | 2444.5 | 79.9 | 2441.4 | 78.0 |
+| 50 | 2444.4 | 95.1 | 2444.1 | 95.2 | 2441.1 | 93.3 |
+| 60 | 2444.1 | 110.5 | 2443.8 | 110.6 | 2440.9 | 108.8 |
+| 70 | 2443.8 | 125.9 | 2443.5 | 125.9 | 2440.7 | 124.2 |
+| 80 | 2443.6 | 141.3 | 2443.2 | 141.3 | 2440.4 | 139.7 |
+| 85 | 2443.4 | 149.0 | 2443.0 | 149.0 | 2440.3 | 147.4 |
 
 Every point is stable by the sign test except -20 C. The gain at the centre rises as the
 passband narrows, from 10.6 dB at 27 C to 33 dB at -10 C (tt), and falls to 1.7 dB at 85 C.
-The AC width alone cannot tell the two apart. At -20 C the passband is 9.8 MHz wide and looks
+The AC width alone cannot tell the two apart. At -20 C the passband is 10.0 MHz wide (tt) and looks
 like a stable one, but the net conductance is negative.
 
 ### Supply at 27 C
 
 | Supply (V) | tt centre (MHz) | tt bandwidth (MHz) | ss centre (MHz) | ss bandwidth (MHz) | ff centre (MHz) | ff bandwidth (MHz) |
 |---|---|---|---|---|---|---|
-| 1.08 | 2438.3 | 72.2 | 2438.1 | 72.5 | 2437.7 | 70.3 |
-| 1.20 | 2439.1 | 59.9 | 2439.6 | 60.0 | 2437.6 | 58.9 |
-| 1.32 | 2439.8 | 49.4 | 2441.0 | 49.3 | 2437.5 | 49.0 |
+| 1.08 | 2444.3 | 72.4 | 2443.5 | 72.9 | 2441.8 | 69.8 |
+| 1.20 | 2445.1 | 59.9 | 2444.9 | 60.1 | 2441.7 | 58.1 |
+| 1.32 | 2445.7 | 49.2 | 2446.2 | 49.2 | 2441.6 | 48.0 |
 
 ### Edges, oscillation and wake-up
 
@@ -87,12 +89,12 @@ oscillation is where the bandwidth, counted negative when the sign test fails, c
 
 | Process | Cold edge (C) | Hot edge (C) | Low supply edge (V) | High supply edge (V) | Oscillation onset (C) | First oscillating qc at 27 C | First oscillating qc at -20 C | Envelope 40 ns after release (mV) | Envelope, last 50 ns (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 20.4 | 33.6 | 1.102 | 1.313 | -13.2 | 25 | 15 | 1.97 | 85.1 |
-| ss | 20.4 | 33.6 | 1.104 | 1.312 | -13.4 | 25 | 15 | 1.93 | 83.0 |
-| ff | 21.1 | 34.3 | 1.084 | 1.307 | -12.5 | 24 | 14 | 2.14 | 92.9 |
+| tt | 20.5 | 33.6 | 1.103 | 1.311 | -13.2 | 25 | 15 | 2.00 | 85.5 |
+| ss | 20.3 | 33.5 | 1.107 | 1.312 | -13.4 | 26 | 15 | 1.93 | 82.8 |
+| ff | 21.7 | 34.8 | beyond 1.08 | 1.296 | -11.8 | 24 | 14 | 2.28 | 96.7 |
 
 The wake-up transient at -20 C confirms the sign test. The kick leaves about 2 mV at the output,
-and instead of ringing down it grows into a limit cycle of 83 to 93 mV that holds steady (its
+and instead of ringing down it grows into a limit cycle of 83 to 97 mV that holds steady (its
 envelope varies by under 0.1% over the last 50 ns). A held trim from 27 C therefore oscillates
 after wake-up at -20 C in every process.
 
@@ -105,15 +107,15 @@ the coil's loss does not depend on the MOS corner.
 ## Rule for the receiver
 
 A trim that lands on 60 MHz at 1.20 V holds the specification's 50 to 70 MHz window for about
-6.5 K of cooling or warming and for about 100 mV of supply in either direction (-98 and +113 mV
+6.5 K of cooling or warming and for about 100 mV of supply in either direction (-97 and +111 mV
 at tt). Temperature and supply were only moved one at a time, so a receiver should assume
 that their effects add. For example, a trim at 27 C and
 1.20 V that has since cooled by 4 K and lost 50 mV of supply is still about 60 - 6 + 5 = 59 MHz
 wide. A trim that landed away from 60 MHz has less room on one side, by 0.66 K per MHz.
 
 The filter oscillates once the die has cooled about 40 K below its trim temperature (onset at
--12.5 to -13.4 C after a trim at 27 C). At the trim point the first oscillating Q code is nine
-codes above the trimmed one, and cooling uses up about one code of that margin every 4.5 K. At
+-11.8 to -13.4 C after a trim at 27 C). At the trim point the first oscillating Q code is nine
+or ten codes above the trimmed one, and cooling uses up about one code of that margin every 4.5 K. At
 -20 C the held code is already one code above the first oscillating code.
 
 For the receiver this gives three rules:
