@@ -2,7 +2,7 @@
 .subckt gustel_capbank lp ln fc4 fc3 fc2 fc1 fc0 pd vdd vss
 
 * fixed capacitance, re-centred at macro assembly
-* 1.94 pF a side as four 485 fF plates, which share the 55 mohm contact
+* 1.82 pF a side as four 454 fF plates, which share the 55 mohm contact
 * resistance of the MIM model and keep its loss at 6 uS differential
 xcfixp lp vss cap_cmim w=17.40u l=17.40u m=4
 xcfixn ln vss cap_cmim w=17.40u l=17.40u m=4
@@ -44,7 +44,7 @@ xpullup4p1 pullupb4 clear4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.20
 xpullup4p2 pullupb4 pdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xpullup4n1 pullupb4 clear4 pullupb4_s vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xpullup4n2 pullupb4_s pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* 480 fF plate
+* 525 fF plate
 xcap4p lp drainp4 cap_cmim w=18.71u l=18.71u
 xcap4n ln drainn4 cap_cmim w=18.71u l=18.71u
 * 98 x 4.00 um, 1.8 ohm against 136 ohm of reactance
@@ -73,7 +73,7 @@ xpullup3p1 pullupb3 clear3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.20
 xpullup3p2 pullupb3 pdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xpullup3n1 pullupb3 clear3 pullupb3_s vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xpullup3n2 pullupb3_s pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* 240 fF plate
+* 262 fF plate
 xcap3p lp drainp3 cap_cmim w=13.21u l=13.21u
 xcap3n ln drainn3 cap_cmim w=13.21u l=13.21u
 * 48 x 4.07 um, 3.6 ohm against 272 ohm of reactance
@@ -101,7 +101,7 @@ xpullup2p1 pullupb2 clear2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.20
 xpullup2p2 pullupb2 pdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xpullup2n1 pullupb2 clear2 pullupb2_s vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xpullup2n2 pullupb2_s pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* 120 fF plate
+* 130 fF plate
 xcap2p lp drainp2 cap_cmim w=9.32u l=9.32u
 xcap2n ln drainn2 cap_cmim w=9.32u l=9.32u
 * 24 x 3.90 um, 7.5 ohm against 544 ohm of reactance
@@ -129,7 +129,7 @@ xpullup1p1 pullupb1 clear1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.20
 xpullup1p2 pullupb1 pdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xpullup1n1 pullupb1 clear1 pullupb1_s vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xpullup1n2 pullupb1_s pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* 60 fF plate
+* 65 fF plate
 xcap1p lp drainp1 cap_cmim w=6.58u l=6.58u
 xcap1n ln drainn1 cap_cmim w=6.58u l=6.58u
 * 10 x 4.12 um, 17.1 ohm against 1087 ohm of reactance
@@ -157,7 +157,7 @@ xpullup0p1 pullupb0 clear0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.20
 xpullup0p2 pullupb0 pdb vdd vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xpullup0n1 pullupb0 clear0 pullupb0_s vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xpullup0n2 pullupb0_s pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* 30 fF plate
+* 32 fF plate
 xcap0p lp drainp0 cap_cmim w=4.64u l=4.64u
 xcap0n ln drainn0 cap_cmim w=4.64u l=4.64u
 * 4 x 4.11 um, 42.9 ohm against 2174 ohm of reactance
