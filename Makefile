@@ -14,8 +14,11 @@ all: trim
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy
 
+# Runs outside signoff simulate the extracted Q array too (gustel/spice.py reads GUSTEL_QARRAY)
+export GUSTEL_QARRAY := build/pex/gustel_qarray.spice
+
 # main job: the trim at one corner, outside signoff
-trim: setup
+trim: setup pex
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/trim.py
 
 test: unit signoff
@@ -25,7 +28,7 @@ unit: setup
 
 # The configurations run side by side, because the Q array's samples fill the cores that the
 # macro's long ring-down runs leave idle. Each log is printed whole once both have ended.
-signoff: layout
+signoff: layout pex
 	@mkdir -p build/logs; pids=""; for config in $(SIGNOFF_CONFIGS); do \
 	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
@@ -41,17 +44,17 @@ clean:
 	rm -rf build
 
 # figures for the datasheet
-plots: setup
+plots: setup pex
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots.py typical
 
 # each block's deck and the trim at the crossing corners, outside CI
 .PHONY: crossings drift
-crossings: setup
+crossings: setup pex
 	$(PYTHON) benches/crossings.py
 
 # trim at 1.20 V and 27 C, then hold the codes over temperature and supply, outside CI
-drift: setup
+drift: setup pex
 	$(PYTHON) benches/drift.py
 
 # the drawn Q array (build/gds/gustel_qarray.gds) and its picture in doc/
@@ -62,3 +65,10 @@ layout:
 
 layout-png: layout
 	$(KLAYOUT_RUN) layout/render.py
+
+# the extracted Q array that the macro benches simulate: Magic's netlist from signoff extract,
+# with shorted dummies dropped and fingers merged (gustel/netlist.py)
+.PHONY: pex
+pex: layout
+	signoff extract signoff/gustel_qarray.toml gustel_qarray
+	$(PYTHON) -m gustel.netlist build/extracted/gustel_qarray.spice build/pex/gustel_qarray.spice

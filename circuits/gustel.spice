@@ -8,15 +8,14 @@ xqarray lp ln qc5 qc4 qc3 qc2 qc1 qc0 bn_q pd vdd vss gustel_qarray
 xbuffer lp ln outp outn bn_buf pd vdd vss gustel_buffer
 
 * estimated wire loads
-* The macro benches simulate the Q array's schematic, so lp and ln carry the drawn array's
-* extracted wiring. That is 51 fF a side, 28 fF of it from lp to ln, which the differential mode
-* sees twice, so 79 fF a side to vss. About 190 um of TopMetal1 bus from the array to the bank,
-* pair and followers adds 19 fF.
-cwirelp lp vss 98f
-cwireln ln vss 98f
-* bias lines from the bias block to each tail row, with the array's 51 fF on bn_q
+* The Q array's own wiring comes with its extracted netlist (51 fF a side on lp and ln, 51 fF on
+* bn_q). What stays here is wiring that is not drawn yet: about 190 um of TopMetal1 bus from the
+* array to the bank, pair and followers on lp and ln, and the bias lines between the blocks.
+cwirelp lp vss 19f
+cwireln ln vss 19f
+* bias lines from the bias block to each tail row
 cwiregm bn_gm vss 15f
-cwireq bn_q vss 70f
+cwireq bn_q vss 19f
 cwirebuf bn_buf vss 15f
 cwirevg vg_in vss 10f
 * pins to the blocks

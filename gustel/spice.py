@@ -137,6 +137,18 @@ def environment(folder):
     return env
 
 
+def leaf_netlist(leaf):
+    """A leaf's netlist outside signoff: its schematic, or for the Q array the netlist that
+    GUSTEL_QARRAY names (the Makefile gives the reduced extraction, build/pex/gustel_qarray.spice)."""
+    if leaf == "gustel_qarray" and os.environ.get("GUSTEL_QARRAY"):
+        path = Path(os.environ["GUSTEL_QARRAY"])
+        path = path if path.is_absolute() else ROOT / path
+        if not path.exists():
+            raise SimulationError(f"GUSTEL_QARRAY names {path}, which does not exist (make pex writes it)")
+        return path
+    return ROOT / "circuits" / f"{leaf}.spice"
+
+
 class Session:
     """One run folder. Under signoff it takes the header and cells that signoff wrote."""
 
@@ -154,7 +166,7 @@ class Session:
             self.cells = Path(os.environ["SIGNOFF_NETLIST"])
         else:
             self.cells = self.folder / "cells.spice"
-            self.cells.write_text("".join((ROOT / "circuits" / f"{leaf}.spice").read_text() for leaf in LEAVES))
+            self.cells.write_text("".join(leaf_netlist(leaf).read_text() for leaf in LEAVES))
         self.count = 0
 
     def environment(self):

@@ -183,7 +183,7 @@ def test_missing_lock_fails(files):
 # run folders
 
 def test_session_takes_relative_signoff_dir(files, tmp_path, monkeypatch):
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "GUSTEL_QARRAY"):
         monkeypatch.delenv(key, raising=False)
     monkeypatch.chdir(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", "run")
@@ -191,3 +191,29 @@ def test_session_takes_relative_signoff_dir(files, tmp_path, monkeypatch):
     assert session.folder == (tmp_path / "run").resolve()
     includes = [line.split(None, 1)[1] for line in session.deck("").splitlines() if line.startswith(".include")]
     assert includes and all(Path(path).is_absolute() and Path(path).exists() for path in includes)
+
+
+# the Q array's netlist outside signoff
+
+def test_qarray_netlist_is_the_schematic_unless_named(monkeypatch):
+    monkeypatch.delenv("GUSTEL_QARRAY", raising=False)
+    assert spice.leaf_netlist("gustel_qarray") == spice.ROOT / "circuits" / "gustel_qarray.spice"
+
+
+def test_qarray_netlist_named_by_environment(tmp_path, monkeypatch):
+    extracted = tmp_path / "qarray.spice"
+    extracted.write_text(".subckt gustel_qarray lp ln\n.ends gustel_qarray\n")
+    monkeypatch.setenv("GUSTEL_QARRAY", str(extracted))
+    assert spice.leaf_netlist("gustel_qarray") == extracted
+    # the other leaves keep their schematics
+    assert spice.leaf_netlist("gustel_gm") == spice.ROOT / "circuits" / "gustel_gm.spice"
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(key, raising=False)
+    session = spice.Session(folder=tmp_path / "run", corner="typical")
+    assert ".subckt gustel_qarray lp ln" in session.cells.read_text()
+
+
+def test_missing_qarray_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("GUSTEL_QARRAY", str(tmp_path / "none.spice"))
+    with pytest.raises(spice.SimulationError):
+        spice.leaf_netlist("gustel_qarray")
