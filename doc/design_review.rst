@@ -61,11 +61,14 @@ project and was run; the last column names it.
        No row sees this because every bench retrims at its own corner.
      - A recorded bench trims at typical, holds the codes and wakes at -20 C and 85 C at ss and
        ff, and the datasheet states the drift allowed between trims.
-     - Covered by ``make drift`` (benches/drift.py, outside CI, schematic), recorded in
+     - Covered, except the wake-up at 85 C, by ``make drift`` (benches/drift.py, outside CI, schematic blocks with the
+       extracted Q array, 2026-12-21), recorded in
        doc/drift.md. A trim holds the 50 to 70 MHz window for about 6.5 K and 100 mV, and the
        held codes oscillate after about 40 K of cooling, which the wake-up transient at -20 C
-       shows as a steady limit cycle. The datasheet gives the retrim rule. The design itself
-       does not track temperature, so the finding stands as a limit of this revision.
+       shows as a steady limit cycle. The datasheet gives the retrim rule. The wake-up at 85 C
+       that the mitigation names was not run; there the held codes are 147 to 150 MHz wide and
+       stable by the sign test. The design itself does not track temperature, so the finding
+       stands as a limit of this revision.
    * - DR-6
      - medium
      - The ring-down envelope 20 ns after the pulse is about 32 uV, so at default tolerances the

@@ -102,3 +102,19 @@ Frequency code room after extraction
   over 24 codes of a 257 MHz bank. The bank's plates and switch widths were widened by 10%,
   which keeps each bit's Ron times C, and the fixed MIM went from 17.93 um to 17.40 um plates.
   The same trims now land on codes 5 (slow_hot) to 27 (fast_cold).
+
+Extracted array too slow for the macro transients
+  With the Q array's layout key in signoff/gustel.toml, every macro bench simulated Magic's
+  extracted netlist as signoff extract writes it: 561 transistors, 300 of them dummies with all
+  four terminals on vss and every other finger split into a device of its own. In a CI run of
+  commit f93cf44 that shared the machine with the crossing and drift runs, every ring-down and
+  three wake-up runs passed signoff's 30-minute run limit. A 30 ns macro transient at typical
+  (fc 14, qc 16, the ring-down settings, one ngspice thread each, three runs side by side on the
+  top of commit 8177f90, 2026-12-21) took 81.5 s on that netlist, 50.5 s with the dummies
+  dropped and 39.1 s on the schematic. `make pex` now writes
+  build/pex/gustel_qarray.spice from the same extraction with the shorted transistors dropped and
+  parallel fingers merged into m (gustel/netlist.py, 181 transistors, every capacitor kept), and
+  signoff/gustel.toml names it as the array's extracted netlist, which signoff matches to the
+  schematic. The same transient takes 38.1 s on it (run alone), and a whole ring-down run at typical
+  (`signoff sim signoff/gustel.toml ringdown --corner typical --samples 0`, 2026-12-21) 11.5
+  minutes.

@@ -4,6 +4,7 @@
 Generated figures in doc/ come from this script (make plots); it runs its own trim.
 """
 
+import os
 import sys
 from pathlib import Path
 
@@ -35,7 +36,8 @@ def main(corner="typical"):
     axis.set_xlim(2.1, 2.8)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("gain, input pins to mixer input (dB)")
-    axis.set_title(f"Gustel schematic at {corner}: {result.point.centre:.1f} MHz, {result.point.bandwidth:.1f} MHz wide")
+    source = "extracted Q array" if os.environ.get("GUSTEL_QARRAY") else "schematic"
+    axis.set_title(f"Gustel ({source}) at {corner}: {result.point.centre:.1f} MHz, {result.point.bandwidth:.1f} MHz wide")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()

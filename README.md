@@ -64,11 +64,16 @@ nodes see the same wiring. The enable logic sits to the left. The floorplan grid
 
 `signoff run signoff/gustel_qarray.toml` (CI, 2026-12-20, extracted) finds no DRC error and an
 LVS match of 181 devices and 12 ports, on 3586 um2. Extraction gives 51 fF of wiring a side on
-lp and ln (28 fF of it between them) and 51 fF on bn_q. The macro benches still simulate the
-array's schematic with that wiring as a wire load. On the extracted netlist (561 devices, half
-of them dummies) the ring-down and wake-up benches ran past
-signoff's 30-minute bench limit in a CI run that shared the machine with the crossing and drift
-runs. Their time on an idle machine was not measured. The item is listed in `signoff/pending`.
+lp and ln (28 fF of it between them) and 51 fF on bn_q.
+
+The macro benches simulate the extracted array. Magic's netlist of it holds 561 transistors,
+300 of them dummies with all four terminals on vss and the rest split finger by finger, and
+that made a ring-down run twice as slow as on the schematic. `make pex` takes the netlist that
+`signoff extract` writes, drops the transistors whose terminals are all one net, merges
+parallel fingers into `m` and keeps every capacitor (gustel/netlist.py, tested in
+tests/test_netlist.py). signoff/gustel.toml names the result as the array's extracted netlist,
+and signoff matches it to the schematic before it simulates it. Runs outside signoff (`make`,
+`make crossings`, `make drift`, `make plots`) take the same netlist through `GUSTEL_QARRAY`.
 
 ## Commands
 
@@ -76,14 +81,15 @@ Two commands set up and run everything on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | Trims the filter at the typical corner and prints its response figures (`make CORNER=slow_cold` for another corner) |
-| `make test` | Runs the unit tests, draws the Q array, then runs `signoff run` on every configuration in `signoff/` |
+| `make` | Draws and extracts the Q array, then trims the filter at the typical corner and prints its response figures (`make CORNER=slow_cold` for another corner) |
+| `make test` | Runs the unit tests, draws and extracts the Q array, then runs `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs what these need and runs `make test`. Other targets, outside CI:
 
 | Target | What it does |
 |---|---|
 | `make layout` | Draws the Q array into `build/gds/gustel_qarray.gds` (`layout/qarray.py`) |
+| `make pex` | Writes the reduced extracted Q array, `build/pex/gustel_qarray.spice` (`signoff extract`, then `gustel/netlist.py`) |
 | `make layout-png` | Renders `doc/qarray_layout.png` from that GDS (`layout/render.py`) |
 | `make blocks CORNER=...` | Runs each block's own self-check deck at one corner |
 | `make crossings` | Block decks and the trim at the crossing corners of `benches/crossings.toml` (doc/crossings.md) |
@@ -100,7 +106,7 @@ which CI prints.
 
 | Cell | File | What it holds |
 |---|---|---|
-| gustel | circuits/gustel.spice | Macro top and the estimated wire loads, including the Q array's extracted wiring |
+| gustel | circuits/gustel.spice | Macro top and the estimated wire loads of the wiring not drawn yet |
 | gustel_bias | circuits/gustel_bias.spice | Reference diode, PMOS cascode mirrors, one diode per tail bias line, input gate bias, power-down switches |
 | gustel_gm | circuits/gustel_gm.spice | Cascoded NMOS input pair with AC-coupled gates and a mirrored tail |
 | gustel_coil | circuits/gustel_coil.spice | Lumped coil model, two 1.5 nH halves, Q of 8 at 2.44 GHz and 27 C, 3800 ppm/K |

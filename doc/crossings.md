@@ -39,40 +39,39 @@ gustel_qarray --run gustel_buffer --out build/crossings/lock`.
 
 ## Results
 
-Every figure in this section is from the schematic (transistors with estimated wire loads),
-run on 2026-12-20 with `python3 benches/crossings.py --jobs 2` (the commands of `make
-crossings`) on the circuits of commit f93cf44. Those circuits hold the widened capacitor bank
-and the re-centred fixed MIM, but the macro top then carried 19 fF of bus on lp and ln without
-the drawn Q array's extracted wiring. The top now carries 98 fF a side (circuits/gustel.spice),
-which lowers every centre by about three frequency codes at the same codes, so the trims below
-land about three codes higher than the present top would. Bandwidths, Q codes and every block
-deck are unaffected. The locked-corner figures quoted for comparison come from the second
-command above, run the same day on the circuits before the bank was widened.
+The macro trim and headroom figures are from the five schematic blocks with the drawn Q array's
+extracted netlist (build/pex/gustel_qarray.spice, `make pex`), run on 2026-12-21 with
+`GUSTEL_QARRAY=build/pex/gustel_qarray.spice python3 benches/crossings.py` (the command that
+`make crossings` runs, two simulations at a time) on the circuits of commit 4a2c00e. The block
+decks in the same run are schematic (transistors with estimated wire loads), because the Q
+array's own deck probes its devices by name. The locked-corner figures quoted for comparison
+come from the second command above, run on 2026-12-20 on the circuits before the bank was
+widened.
 
 ### Macro trim
 
 Every crossing trims, and every specification row that the trim bench judges holds. The
-trimmed frequency codes run from 7 to 30 on that top, so about 4 to 27 on the present one.
+trimmed frequency codes run from 5 to 27, so four codes of room stay at both ends.
 
 | Figure | slow_cold_bcs | slow_hot_bcs | fast_hot_low_bcs | fast_hot_low_wcs | fast_cold_wcs |
 |---|---|---|---|---|---|
-| Frequency code fc | 30 | 28 | 28 | 7 | 9 |
+| Frequency code fc | 27 | 25 | 25 | 5 | 7 |
 | Q code qc | 9 | 34 | 30 | 29 | 4 |
-| Centre (MHz) | 2442 | 2442 | 2440 | 2442 | 2440 |
-| -3 dB bandwidth (MHz) | 59.4 | 58.9 | 62.6 | 62.6 | 60.9 |
-| Gain, input pins to mixer input (dB) | 10.5 | 9.1 | 9.1 | 9.2 | 11.9 |
-| Rejection at 200 MHz (dB) | 16.4 | 16.5 | 16.0 | 16.0 | 16.2 |
+| Centre (MHz) | 2438 | 2440 | 2438 | 2437 | 2435 |
+| -3 dB bandwidth (MHz) | 59.1 | 58.6 | 62.1 | 62.8 | 61.1 |
+| Gain, input pins to mixer input (dB) | 10.5 | 9.1 | 9.1 | 9.2 | 11.8 |
+| Rejection at 200 MHz (dB) | 16.5 | 16.6 | 16.1 | 16.0 | 16.2 |
 | Q codes to the first oscillating code | 9 | 11 | 11 | 10 | 8 |
-| Bandwidth at qc 0 (MHz) | 120 | 259 | 251 | 244 | 92 |
-| AC width at qc 63, oscillating (MHz) | 299 | 110 | 143 | 149 | 394 |
-| Frequency step at the trimmed codes (MHz) | 8.9 | 8.9 | 8.9 | 11.7 | 11.7 |
-| Largest bandwidth step next to qc (MHz) | 7.1 | 6.4 | 6.9 | 6.6 | 7.9 |
+| Bandwidth at qc 0 (MHz) | 119 | 258 | 250 | 244 | 92 |
+| AC width at qc 63, oscillating (MHz) | 299 | 111 | 144 | 149 | 393 |
+| Frequency step at the trimmed codes (MHz) | 8.9 | 9.0 | 9.0 | 11.6 | 11.6 |
+| Largest bandwidth step next to qc (MHz) | 7.1 | 6.4 | 6.9 | 6.7 | 7.8 |
 | Active power (mW) | 3.96 | 4.58 | 5.01 | 4.99 | 6.01 |
-| Noise figure, estimate from .noise, 290 K source (dB) | 10.0 | 13.7 | 13.3 | 13.1 | 9.0 |
+| Noise figure, estimate from .noise, 290 K source (dB) | 9.9 | 13.7 | 13.3 | 13.1 | 9.0 |
 
 Code 0 stays wider than 75 MHz and code 63 oscillates everywhere, so the Q range covers the
-crossings. fast_cold_wcs is the tightest case, with the narrowest code 0 (91 MHz), the largest
-bandwidth step (8.8 MHz) and the fewest codes to oscillation (8).
+crossings. fast_cold_wcs is the tightest case, with the narrowest code 0 (92 MHz), the largest
+bandwidth step (7.8 MHz) and the fewest codes to oscillation (8).
 
 ### Input pair headroom in the macro
 
@@ -81,6 +80,7 @@ is the drain-source voltage above the saturation voltage that the model reports.
 
 | Figure | slow_cold_bcs | slow_hot_bcs | fast_hot_low_bcs | fast_hot_low_wcs | fast_cold_wcs |
 |---|---|---|---|---|---|
+| vg_target (V) | 0.850 | 0.803 | 0.718 | 0.764 | 0.865 |
 | vg_in (V) | 0.867 | 0.822 | 0.743 | 0.781 | 0.902 |
 | Tail margin (mV) | 58 | 15 | 41 | 69 | 180 |
 | Pair margin (mV) | 71 | 88 | 138 | 105 | 237 |
@@ -135,8 +135,7 @@ both effects. Best-case rppd lowers the target by 35 to 46 mV against worst-case
 MOS corner, and at ff and 85 C the follower's offset falls from 135 mV at 1.32 V to 26 mV at
 1.08 V. So `vg_in` drops from 0.887 V at fast_hot to 0.743 V at fast_hot_low_bcs, and the tail
 of the input pair keeps only 41 mV above its saturation edge. The worst crossing is
-slow_hot_bcs, with 15 mV. `benches/crossings.py` now prints `vg_target_v` with the headroom
-point, so the next run records the target too.
+slow_hot_bcs, with 15 mV. The headroom table above gives that target as `vg_target` for every crossing.
 
 The plan budgets 50 mV of tail and sink headroom at slow_cold and 1.08 V. Inside the macro that
 budget is already missed at two locked corners (tail 38 mV at slow_hot, pair 43 mV at
@@ -148,5 +147,5 @@ the bias block.
 We have not mended the input pair. The tail is still saturated, the input device keeps 4.97 mS
 at slow_hot_bcs against the 4.4 mS floor, the trim absorbs the loss and every row holds. A fix
 would move `vg_in` at every corner through the bias block. The case is listed here and in
-`doc/failures.rst` rather than kept as a row, and it should be run again once the macro benches
-simulate the extracted Q array.
+`doc/failures.rst` rather than kept as a row. The run on the extracted Q array (2026-12-21,
+above) gives the same margins within 1 mV as the schematic run before it.

@@ -15,8 +15,10 @@ comes from the Verilog-A model, which is not built yet.
 
 ![Trimmed response at typical](response_typical.png)
 
-The plot is written by `doc/plots.py` (`make plots`) from its own trim at typical, on the
-circuits before the bank was widened. It was not redrawn for this revision.
+The plot is written by `doc/plots.py` (`make plots`) from its own trim at typical, with the
+extracted Q array. It was drawn on 2026-12-21 on the circuits of commit 4a2c00e with
+`GUSTEL_QARRAY=build/pex/gustel_qarray.spice python3 doc/plots.py typical`, the command that
+`make plots` runs.
 
 ## Operating conditions
 
@@ -92,14 +94,15 @@ the macro is not printed by any bench yet.
 A trim holds only near its own temperature and supply, because the coil's loss rises with
 temperature and the Q array's current does not follow it. With the codes held, the bandwidth
 moves about 1.5 MHz/K and -0.095 MHz/mV while the centre stays within 2 MHz. The receiver must
-follow these rules (from `make drift`, schematic, doc/drift.md):
+follow these rules (from `make drift` on 2026-12-21, schematic blocks with the extracted Q
+array, doc/drift.md):
 
 | Rule | Figure |
 |---|---|
 | A trim at 60 MHz stays within 50 to 70 MHz | about 6.5 K either way, and about 100 mV of supply either way |
 | Retrim qc after | 6 K or 100 mV of change since the last trim |
-| Held codes oscillate after wake-up | about 40 K of cooling below the trim temperature (onset -11.8 to -13.4 C after a trim at 27 C) |
-| Q codes from the trimmed code to oscillation at the trim point | 9 or 10, one code used up every 4.5 K of cooling |
+| Held codes oscillate after wake-up | about 40 K of cooling below the trim temperature (onset -11.7 to -13.8 C after a trim at 27 C) |
+| Q codes from the trimmed code to oscillation at the trim point | 9, one code used up every 4.7 K of cooling |
 | Frequency code | needs no retrim for drift |
 
 ## Limits of this revision

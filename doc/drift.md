@@ -33,53 +33,54 @@ named for instance `drift_ss_1p20v_minus20c`, and runs in its own folder under `
 The tables are written to `build/drift/summary.md`. The script exits non-zero when a process
 fails or a point has no measurable passband.
 
-All figures here are from the schematic (transistors with estimated wire loads), run on
-2026-12-20 with `make drift` (`python3 benches/drift.py --jobs 2`) on the circuits of commit
-f93cf44. That top carried 19 fF of bus on lp and ln without the drawn Q array's extracted
-wiring. The present top carries 98 fF a side, which lowers the centre at the same codes by about
-three frequency codes. The trim takes that up, and the held-code bandwidths do not depend on it.
+All figures here are from the five schematic blocks with the drawn Q array's extracted netlist
+(build/pex/gustel_qarray.spice), run on 2026-12-21 with `make drift` (`python3
+benches/drift.py`, two processes at a time) on the circuits of commit 4a2c00e. An earlier run
+on the schematic array (2026-12-20, commit f93cf44) gave the same bandwidths within 1 MHz and
+temperature edges within 0.7 K; its centres lay 2 to 9 MHz higher at its own trimmed codes,
+which sit about 10 MHz apart.
 
 ## Results
 
-Each process trims to the same Q code within one, and the trimmed codes are nine or ten Q codes
-below the first code that oscillates at 1.20 V and 27 C.
+Each process trims to the same Q code within one, and the trimmed codes are nine Q codes below
+the first code that oscillates at 1.20 V and 27 C.
 
 | Process | Passives | fc | qc | Centre (MHz) | Bandwidth (MHz) |
 |---|---|---|---|---|---|
-| tt | typical | 17 | 16 | 2445.1 | 59.9 |
-| ss | wcs | 8 | 16 | 2444.9 | 60.1 |
-| ff | bcs | 29 | 15 | 2441.7 | 58.1 |
+| tt | typical | 15 | 16 | 2436.3 | 60.9 |
+| ss | wcs | 6 | 16 | 2438.1 | 60.7 |
+| ff | bcs | 26 | 15 | 2439.9 | 57.8 |
 
 ### Temperature at 1.20 V
 
 | Temperature (C) | tt centre (MHz) | tt bandwidth (MHz) | ss centre (MHz) | ss bandwidth (MHz) | ff centre (MHz) | ff bandwidth (MHz) |
 |---|---|---|---|---|---|---|
-| -20 | 2446.8 | 10.0 (oscillates) | 2446.9 | 9.6 (oscillates) | 2443.4 | 11.9 (oscillates) |
-| -10 | 2446.4 | 4.6 | 2446.4 | 4.9 | 2443.0 | 2.7 |
-| 0 | 2446.0 | 19.3 | 2446.0 | 19.6 | 2442.6 | 17.4 |
-| 10 | 2445.6 | 34.2 | 2445.6 | 34.5 | 2442.3 | 32.4 |
-| 20 | 2445.3 | 49.3 | 2445.2 | 49.5 | 2441.9 | 47.5 |
-| 27 | 2445.1 | 59.9 | 2444.9 | 60.1 | 2441.7 | 58.1 |
-| 30 | 2445.0 | 64.5 | 2444.8 | 64.7 | 2441.6 | 62.7 |
-| 40 | 2444.6 | 79.8 | 2444.5 | 79.9 | 2441.4 | 78.0 |
-| 50 | 2444.4 | 95.1 | 2444.1 | 95.2 | 2441.1 | 93.3 |
-| 60 | 2444.1 | 110.5 | 2443.8 | 110.6 | 2440.9 | 108.8 |
-| 70 | 2443.8 | 125.9 | 2443.5 | 125.9 | 2440.7 | 124.2 |
-| 80 | 2443.6 | 141.3 | 2443.2 | 141.3 | 2440.4 | 139.7 |
-| 85 | 2443.4 | 149.0 | 2443.0 | 149.0 | 2440.3 | 147.4 |
+| -20 | 2438.3 | 8.9 (oscillates) | 2440.2 | 8.9 (oscillates) | 2441.8 | 12.1 (oscillates) |
+| -10 | 2437.8 | 5.6 | 2439.7 | 5.6 | 2441.4 | 2.5 |
+| 0 | 2437.4 | 20.3 | 2439.2 | 20.3 | 2441.0 | 17.2 |
+| 10 | 2437.0 | 35.2 | 2438.8 | 35.1 | 2440.6 | 32.1 |
+| 20 | 2436.6 | 50.3 | 2438.3 | 50.2 | 2440.2 | 47.2 |
+| 27 | 2436.3 | 60.9 | 2438.1 | 60.7 | 2439.9 | 57.8 |
+| 30 | 2436.2 | 65.4 | 2437.9 | 65.3 | 2439.8 | 62.4 |
+| 40 | 2435.9 | 80.7 | 2437.5 | 80.5 | 2439.5 | 77.7 |
+| 50 | 2435.5 | 96.0 | 2437.2 | 95.8 | 2439.2 | 93.0 |
+| 60 | 2435.2 | 111.3 | 2436.8 | 111.1 | 2438.9 | 108.4 |
+| 70 | 2434.9 | 126.7 | 2436.5 | 126.4 | 2438.7 | 123.8 |
+| 80 | 2434.6 | 142.1 | 2436.1 | 141.8 | 2438.4 | 139.3 |
+| 85 | 2434.5 | 149.8 | 2435.9 | 149.4 | 2438.3 | 147.0 |
 
 Every point is stable by the sign test except -20 C. The gain at the centre rises as the
-passband narrows, from 10.6 dB at 27 C to 33 dB at -10 C (tt), and falls to 1.7 dB at 85 C.
-The AC width alone cannot tell the two apart. At -20 C the passband is 10.0 MHz wide (tt) and looks
-like a stable one, but the net conductance is negative.
+passband narrows, from 10.4 dB at 27 C to 31.6 dB at -10 C (tt), and falls to 1.6 dB at 85 C.
+The AC width alone cannot tell the two apart. At -20 C the passband is 8.9 MHz wide (tt) and
+looks like a stable one, but the net conductance is negative.
 
 ### Supply at 27 C
 
 | Supply (V) | tt centre (MHz) | tt bandwidth (MHz) | ss centre (MHz) | ss bandwidth (MHz) | ff centre (MHz) | ff bandwidth (MHz) |
 |---|---|---|---|---|---|---|
-| 1.08 | 2444.3 | 72.4 | 2443.5 | 72.9 | 2441.8 | 69.8 |
-| 1.20 | 2445.1 | 59.9 | 2444.9 | 60.1 | 2441.7 | 58.1 |
-| 1.32 | 2445.7 | 49.2 | 2446.2 | 49.2 | 2441.6 | 48.0 |
+| 1.08 | 2435.4 | 73.2 | 2436.4 | 73.3 | 2439.9 | 69.4 |
+| 1.20 | 2436.3 | 60.9 | 2438.1 | 60.7 | 2439.9 | 57.8 |
+| 1.32 | 2437.1 | 50.3 | 2439.5 | 50.0 | 2440.0 | 47.8 |
 
 ### Edges, oscillation and wake-up
 
@@ -89,12 +90,12 @@ oscillation is where the bandwidth, counted negative when the sign test fails, c
 
 | Process | Cold edge (C) | Hot edge (C) | Low supply edge (V) | High supply edge (V) | Oscillation onset (C) | First oscillating qc at 27 C | First oscillating qc at -20 C | Envelope 40 ns after release (mV) | Envelope, last 50 ns (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 20.5 | 33.6 | 1.103 | 1.311 | -13.2 | 25 | 15 | 2.00 | 85.5 |
-| ss | 20.3 | 33.5 | 1.107 | 1.312 | -13.4 | 26 | 15 | 1.93 | 82.8 |
-| ff | 21.7 | 34.8 | beyond 1.08 | 1.296 | -11.8 | 24 | 14 | 2.28 | 96.7 |
+| tt | 19.8 | 33.0 | 1.111 | beyond 1.32 | -13.8 | 25 | 15 | 1.86 | 81.8 |
+| ss | 19.9 | 33.1 | 1.112 | 1.320 | -13.8 | 25 | 15 | 1.83 | 80.6 |
+| ff | 21.9 | 35.0 | beyond 1.08 | 1.294 | -11.7 | 24 | 14 | 2.30 | 98.3 |
 
 The wake-up transient at -20 C confirms the sign test. The kick leaves about 2 mV at the output,
-and instead of ringing down it grows into a limit cycle of 83 to 97 mV that holds steady (its
+and instead of ringing down it grows into a limit cycle of 81 to 98 mV that holds steady (its
 envelope varies by under 0.1% over the last 50 ns). A held trim from 27 C therefore oscillates
 after wake-up at -20 C in every process.
 
@@ -107,15 +108,15 @@ the coil's loss does not depend on the MOS corner.
 ## Rule for the receiver
 
 A trim that lands on 60 MHz at 1.20 V holds the specification's 50 to 70 MHz window for about
-6.5 K of cooling or warming and for about 100 mV of supply in either direction (-97 and +111 mV
-at tt). Temperature and supply were only moved one at a time, so a receiver should assume
+6.5 K of cooling or warming (-7.2 and +6.0 K at tt) and for about 100 mV of supply in either
+direction (-89 mV at tt, and more than +120 mV). Temperature and supply were only moved one at a time, so a receiver should assume
 that their effects add. For example, a trim at 27 C and
 1.20 V that has since cooled by 4 K and lost 50 mV of supply is still about 60 - 6 + 5 = 59 MHz
 wide. A trim that landed away from 60 MHz has less room on one side, by 0.66 K per MHz.
 
 The filter oscillates once the die has cooled about 40 K below its trim temperature (onset at
--11.8 to -13.4 C after a trim at 27 C). At the trim point the first oscillating Q code is nine
-or ten codes above the trimmed one, and cooling uses up about one code of that margin every 4.5 K. At
+-11.7 to -13.8 C after a trim at 27 C). At the trim point the first oscillating Q code is nine
+codes above the trimmed one, and cooling uses up about one code of that margin every 4.7 K. At
 -20 C the held code is already one code above the first oscillating code.
 
 For the receiver this gives three rules:
@@ -126,10 +127,10 @@ For the receiver this gives three rules:
 - Never wake the filter at codes trimmed more than 35 K warmer than the die. Such a filter is
   under 10 MHz wide and close to oscillation, and 40 K of cooling makes it oscillate after
   wake-up.
-- Where a retrim is not possible, lower qc by one code for every 4.5 K of cooling and raise it by
-  one code for every 4.5 K of warming from the trim temperature. This tracking was derived from
+- Where a retrim is not possible, lower qc by one code for every 4.7 K of cooling and raise it by
+  one code for every 4.7 K of warming from the trim temperature. This tracking was derived from
   the tables and has not been run as a bench.
 
 What was not run: held codes at the crossing corners, temperature and supply moved together,
-mismatch samples, a wake-up transient at 85 C (the filter is 148 MHz wide and stable there by
-the sign test), and the extracted layout.
+mismatch samples, a wake-up transient at 85 C (the filter is 147 to 150 MHz wide and stable
+there by the sign test), and layout of the blocks other than the Q array.
