@@ -102,9 +102,10 @@ project and was run; the last column names it.
      - trim bench prints fcode and freq_step_mhz at every corner (signoff run
        signoff/gustel.toml). The first bank gave 257 MHz of range rather than 310 MHz
        (doc/failures.rst). Its plates and switches were widened by 10% and the fixed MIM
-       re-centred after the Q array's extraction. 2.44 GHz lies at codes 4 to 26 over the
-       corners in the CI run (schematic array with its extracted wiring as wire load), and at 5
-       to 27 in trims on the extracted array, so at least four codes of room stay at both ends.
+       re-centred after the Q array's extraction. With the extracted array in the macro,
+       2.44 GHz lies at codes 5 (slow_hot) to 27 (fast_cold) over the corners in the CI run of
+       commit 68fa2d8 (2026-12-21), and at 5 to 27 over the crossings (doc/crossings.md), so
+       four codes of room stay at both ends.
    * - DR-10
      - low
      - With the array at gm/Id near 12 the in-band P1dB lands near -33 dBm.

@@ -24,32 +24,39 @@ powers down to leakage between receive windows and wakes within 150 ns.
 
 ## Results
 
-The macro figures come from `signoff run signoff/gustel.toml` in the CI run of 2026-12-20 on a
-clean clone of commit e222639, whose circuits this commit keeps. The macro benches simulate every block's schematic
-(transistors with estimated wire loads), with the drawn Q array's extracted wiring carried as a
-wire load. Mismatch figures are over the fixed-seed samples at typical. The Q array's own rows
-come from `signoff run signoff/gustel_qarray.toml` in the same CI run, on the extracted layout.
-Per-corner values are in `doc/datasheet.md`.
+The macro figures come from `signoff run signoff/gustel.toml` in the CI run of 2026-12-21 on a
+clean clone of commit 68fa2d8 (`.ci/run`, 47.5 minutes). The macro benches simulate the drawn
+Q array's extracted netlist and the schematics of the other five blocks (transistors with
+estimated wire loads); the Source column says "extracted array" for them. Mismatch figures are
+over the fixed-seed samples at typical. The Q array's own rows come from `signoff run
+signoff/gustel_qarray.toml` in the same CI run, on the extracted layout alone. Per-corner
+values are in `doc/datasheet.md`.
 
 | Row | Limit | Typical | Worst case | Source | Status |
 |---|---|---|---|---|---|
-| center, center_corners | 2430 to 2450 MHz | 2441.3 MHz | 2437.5 MHz (slow_cold), 2443.5 MHz (fast_hot), 2440.8 to 2441.9 MHz (8 samples) | schematic | met |
-| bandwidth, bandwidth_corners | 50 to 70 MHz | 59.6 MHz | 56.1 MHz (fast_cold), 62.6 MHz (fast_hot), 59.1 to 63.2 MHz (8 samples) | schematic | met |
-| ringdown, ringdown_corners | at most 0.1 | 8.6e-8 | 8.6e-8 (typical), 6.1e-8 (typical, 4 samples) | schematic | met |
-| wakeup | at most 150 ns | 26.9 ns | 31.8 ns (slow_hot) | schematic | met |
-| pd_current | at most 1 uA at fast_hot | | 0.254 uA (fast_hot, every bit clear) | schematic | met |
-| power | at most 9 mW at typical | 5.21 mW | | schematic | met |
-| gain | at least 0 dB at typical | 10.6 dB | | schematic | met |
-| rejection | at least 14 dB | 16.4 dB | 16.0 dB (fast_hot) | schematic | met |
+| center, center_corners | 2430 to 2450 MHz | 2436.3 MHz | 2436.3 MHz (typical), 2442.1 MHz (slow_cold), 2435.8 to 2437.1 MHz (8 samples) | extracted array | met |
+| bandwidth, bandwidth_corners | 50 to 70 MHz | 60.9 MHz | 56.7 MHz (fast_cold), 63.6 MHz (fast_hot), 56.8 to 63.0 MHz (8 samples) | extracted array | met |
+| ringdown, ringdown_corners | at most 0.1 | 2.7e-9 | 3.5e-6 (fast_cold), 7.8e-8 (typical, 4 samples) | extracted array | met |
+| wakeup | at most 150 ns | 26.8 ns | 32.7 ns (slow_hot) | extracted array | met |
+| pd_current | at most 1 uA at fast_hot | | 0.253 uA (fast_hot, every bit clear) | extracted array | met |
+| power | at most 9 mW at typical | 5.21 mW | | extracted array | met |
+| gain | at least 0 dB at typical | 10.4 dB | | extracted array | met |
+| rejection | at least 14 dB | 16.2 dB | 15.9 dB (fast_hot) | extracted array | met |
 | step (Q array) | at most 89 uS at every corner, 8 samples each | | 82.4 uS (slow_cold) | extracted | met |
 | step_min (Q array, project row) | at least 15 uS | | 24.8 uS (fast_hot) | extracted | met |
 | model_bw | at most 10% | | | model | not met: the Verilog-A model is not built yet (pending) |
-| noise_figure (stretch) | at most 15 dB at typical | 11.2 dB (estimate from .noise, 290 K source) | | schematic | met |
+| noise_figure (stretch) | at most 15 dB at typical | 11.2 dB (estimate from .noise, 290 K source) | | extracted array | met |
 | p1db (stretch) | at least -30 dBm | | | model | not measured: comes from the model (pending) |
 
 The Q array figures are from its own bench at 5 corners and 8 samples each: steps between
 adjacent codes lie between 24.8 and 82.4 uS, and the LSB is 51 to 65 uS. The crossing runs
 (doc/crossings.md) and the drift run (doc/drift.md) are outside CI and name their own runs.
+
+CI took 47.5 minutes on this machine's 8 cores, over the specification's 30-minute aim. Most
+of it is the macro's 13 trim runs (about 2.5 minutes each alone), nine ring-down runs (about
+11.5 minutes each alone: a trim and three transients at an 8 ps step) and five wake-up runs
+(about 8 minutes each: a trim and one transient), with the Q array's 45 runs beside them. It
+has not been cut yet.
 
 ## Q array layout
 

@@ -6,10 +6,10 @@ array raises the loaded Q to about 40, so the passband is about 60 MHz wide at 2
 the centre and the bandwidth are trimmed by static codes. The filter powers down to leakage and
 wakes within 150 ns.
 
-All figures below come from the CI run of `signoff run signoff/gustel.toml` on 2026-12-20, on a
-clean clone of commit e222639. The
-macro benches simulate every block's schematic (transistors with estimated wire loads), and the
-drawn Q array's extracted wiring is carried as a wire load on lp, ln and bn_q. The noise figure
+All figures below come from the CI run of `signoff run signoff/gustel.toml` on 2026-12-21, on a
+clean clone of commit 68fa2d8. The macro benches simulate the drawn Q array's extracted netlist
+(Magic's extraction with shorted dummies dropped and fingers merged, `make pex`) and the
+schematics of the other five blocks (transistors with estimated wire loads). The noise figure
 is an estimate from an ngspice .noise analysis, with the source held at 290 K. Nothing here
 comes from the Verilog-A model, which is not built yet.
 
@@ -39,32 +39,33 @@ the fast ones.
 
 | Figure | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Frequency code fc | 14 | 6 | 4 | 26 | 24 |
-| Q code qc | 16 | 8 | 32 | 5 | 26 |
-| Centre (MHz) | 2441.3 | 2437.5 | 2443.4 | 2441.4 | 2443.5 |
-| -3 dB bandwidth (MHz) | 59.6 | 59.5 | 62.3 | 56.1 | 62.6 |
-| Gain, input pins to mixer input (dB) | 10.6 | 10.5 | 8.7 | 12.4 | 10.1 |
-| Rejection at 200 MHz, worse side (dB) | 16.4 | 16.4 | 16.1 | 16.9 | 16.0 |
-| Active power (mW) | 5.21 | 3.94 | 4.53 | 6.05 | 6.74 |
+| Frequency code fc | 15 | 6 | 5 | 27 | 25 |
+| Q code qc | 16 | 8 | 33 | 5 | 26 |
+| Centre (MHz) | 2436.3 | 2442.1 | 2436.6 | 2437.9 | 2440.5 |
+| -3 dB bandwidth (MHz) | 60.9 | 58.8 | 58.6 | 56.7 | 63.6 |
+| Gain, input pins to mixer input (dB) | 10.4 | 10.7 | 9.2 | 12.3 | 9.9 |
+| Rejection at 200 MHz, worse side (dB) | 16.2 | 16.5 | 16.6 | 16.8 | 15.9 |
+| Active power (mW) | 5.21 | 3.94 | 4.56 | 6.05 | 6.74 |
 | Noise figure, estimate, 290 K source (dB) | 11.2 | 9.8 | 13.5 | 9.2 | 12.8 |
-| Q codes to the first oscillating code | 9 | 9 | 11 | 8 | 10 |
-| Bandwidth at qc 0 (MHz) | 168 | 113 | 249 | 95 | 239 |
-| Frequency step at the trimmed codes (MHz) | 10.3 | 11.4 | 11.5 | 9.0 | 9.1 |
-| Largest bandwidth step next to the trimmed qc (MHz) | 7.0 | 6.8 | 6.1 | 8.1 | 7.4 |
-| Wake-up to within 1 dB (ns) | 26.9 | 31.6 | 31.8 | 24.0 | 24.2 |
-| Ring-down envelope ratio, 200 ns over 40 ns | 8.6e-08 | 2.8e-08 | 3.2e-10 | 2.8e-09 | 2.1e-09 |
+| Q codes to the first oscillating code | 9 | 9 | 10 | 8 | 10 |
+| Bandwidth at qc 0 (MHz) | 169 | 112 | 251 | 96 | 240 |
+| Frequency step at the trimmed codes (MHz) | 10.3 | 11.4 | 11.6 | 9.0 | 9.1 |
+| Largest bandwidth step next to the trimmed qc (MHz) | 7.0 | 6.8 | 6.2 | 8.1 | 7.4 |
+| Wake-up to within 1 dB (ns) | 26.8 | 31.8 | 32.7 | 23.9 | 24.1 |
+| Ring-down envelope ratio, 200 ns over 40 ns | 2.7e-09 | 2.0e-07 | 2.7e-08 | 3.5e-06 | 1.1e-08 |
 
-The ring-down ratios are far below the 0.1 limit. At 57 to 60 MHz of bandwidth the envelope
-falls by about e^-28 in 160 ns, so the 200 ns envelope of the pulse response lies at the
+The ring-down ratios are far below the 0.1 limit. At 57 to 64 MHz of bandwidth the envelope
+falls by e^-28 to e^-32 in 160 ns, so the 200 ns envelope of the pulse response lies at the
 simulator's numerical floor and the printed ratio measures that floor. The ringdown bench
 checks that the 40 ns envelope is at least 100 times the floor.
 
-Power-down supply current at fast_hot is 0.254 uA (every code bit clear) and 0.252 uA (every
+Power-down supply current at fast_hot is 0.253 uA (every code bit clear) and 0.251 uA (every
 bit set). The reference pin rises to vdd in power-down, and 23 nA of the bench's 20 uA mirror
 still flows into it.
 
-Over 8 fixed-seed mismatch samples at typical, each retrimmed, the centre lies between 2440.8
-and 2441.9 MHz and the bandwidth between 59.1 and 63.2 MHz.
+Over 8 fixed-seed mismatch samples at typical, each retrimmed, the centre lies between 2435.8
+and 2437.1 MHz and the bandwidth between 56.8 and 63.0 MHz. The ring-down ratio over 4 samples
+is at most 7.8e-08.
 
 ## Trimming
 
@@ -76,14 +77,14 @@ bench trim reads the sign of the net conductance from the real part of the lp-ln
 never keeps an unstable code. A receiver trimming on silicon must likewise stop raising qc at
 the first code that rings on its own.
 
-The trimmed codes sit 8 to 11 Q codes below the first code that oscillates at every corner.
+The trimmed codes sit 8 to 10 Q codes below the first code that oscillates at every corner.
 
 ## Power-down and wake-up
 
 With pd high every tail, bias line and the reference pin are off, and every vdd-to-vss path has
 two off devices in series. After pd falls, the input-pair gates are bypassed to their bias for
 about 25 ns (an RC of 100 kohm and 0.3 pF in gustel_gm), and a -45 dBm centre tone at the
-output is within 1 dB of its final amplitude after 24.0 to 31.8 ns. The wake-up bench reads each
+output is within 1 dB of its final amplitude after 23.9 to 32.7 ns. The wake-up bench reads each
 bias line through a replica and finds at most 1.5% overshoot of tail current (slow_cold, 0.2%
 at typical). The bias block's own deck (benches/blocks/gustel_bias.sp, dummy tails with drains
 on vdd) settles the lines within 1% in 9 to 14 ns at typical; the settling of the lines inside
@@ -107,9 +108,8 @@ array, doc/drift.md):
 
 ## Limits of this revision
 
-- The Q array is drawn and passes DRC and LVS, but the macro benches simulate its schematic with
-  the extracted wiring as a wire load, because the transient benches on the extracted netlist
-  ran past signoff's bench time limit. The other five blocks have no layout yet.
+- The Q array is the one drawn block; the other five blocks have no layout yet and are simulated
+  from their schematics with estimated wire loads.
 - The filter does not track temperature. A held trim oscillates after about 40 K of cooling, so
   the receiver must retrim as above.
 - The input pair's tail keeps less than the plan's 50 mV of headroom at slow_hot (38 mV) and at
