@@ -75,7 +75,7 @@ lp and ln (28 fF of it between them) and 51 fF on bn_q.
 
 The macro benches simulate the extracted array. Magic's netlist of it holds 561 transistors,
 300 of them dummies with all four terminals on vss and the rest split finger by finger, and
-that made a ring-down run twice as slow as on the schematic. `make pex` takes the netlist that
+that made a macro transient twice as slow as on the schematic. `make pex` takes the netlist that
 `signoff extract` writes, drops the transistors whose terminals are all one net, merges
 parallel fingers into `m` and keeps every capacitor (gustel/netlist.py, tested in
 tests/test_netlist.py). signoff/gustel.toml names the result as the array's extracted netlist,
