@@ -33,7 +33,7 @@ xclear4p2 clear4_s2 pd clear4_s1 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.
 xclear4p3 clear4 fc4 clear4_s2 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xclear4n1 clear4 fc4 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xclear4n2 clear4 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* gate4 = fc4 and not pd, 3 um stack charges 2 x 392 um of gate in 14 ns
+* gate4 = fc4 and not pd, 3 um stack charges 2 x 431 um of gate in about 15 ns
 xgate4p1 gate4_s1 pd vdd vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xgate4p2 gate4_s2 pd gate4_s1 vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xgate4p3 gate4 clear4 gate4_s2 vdd sg13_lv_pmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
@@ -47,7 +47,7 @@ xpullup4n2 pullupb4_s pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102
 * 525 fF plate
 xcap4p lp drainp4 cap_cmim w=18.71u l=18.71u
 xcap4n ln drainn4 cap_cmim w=18.71u l=18.71u
-* 98 x 4.00 um, 1.8 ohm against 136 ohm of reactance
+* 98 x 4.40 um, about 1.6 ohm against 124 ohm of reactance
 * sets the 0.1 mS bank loss at code 31
 xsw4p drainp4 gate4 vss vss sg13_lv_nmos w=431.2u l=0.13u ng=98 ad=81.93p as=83.25p pd=472.2u ps=481.6u
 xsw4n drainn4 gate4 vss vss sg13_lv_nmos w=431.2u l=0.13u ng=98 ad=81.93p as=83.25p pd=472.2u ps=481.6u
@@ -62,7 +62,7 @@ xclear3p2 clear3_s2 pd clear3_s1 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.
 xclear3p3 clear3 fc3 clear3_s2 vdd sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xclear3n1 clear3 fc3 vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xclear3n2 clear3 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* gate3 = fc3 and not pd, 1.5 um stack charges 2 x 195 um of gate in 14 ns
+* gate3 = fc3 and not pd, 1.5 um stack charges 2 x 215 um of gate in about 15 ns
 xgate3p1 gate3_s1 pd vdd vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xgate3p2 gate3_s2 pd gate3_s1 vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xgate3p3 gate3 clear3 gate3_s2 vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u
@@ -76,7 +76,7 @@ xpullup3n2 pullupb3_s pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102
 * 262 fF plate
 xcap3p lp drainp3 cap_cmim w=13.21u l=13.21u
 xcap3n ln drainn3 cap_cmim w=13.21u l=13.21u
-* 48 x 4.07 um, 3.6 ohm against 272 ohm of reactance
+* 48 x 4.48 um, about 3.3 ohm against 249 ohm of reactance
 xsw3p drainp3 gate3 vss vss sg13_lv_nmos w=214.9u l=0.13u ng=48 ad=40.83p as=42.17p pd=235u ps=244.6u
 xsw3n drainn3 gate3 vss vss sg13_lv_nmos w=214.9u l=0.13u ng=48 ad=40.83p as=42.17p pd=235u ps=244.6u
 * 0.3/0.3 um lifts the drain in 27 ns
@@ -104,7 +104,7 @@ xpullup2n2 pullupb2_s pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102
 * 130 fF plate
 xcap2p lp drainp2 cap_cmim w=9.32u l=9.32u
 xcap2n ln drainn2 cap_cmim w=9.32u l=9.32u
-* 24 x 3.90 um, 7.5 ohm against 544 ohm of reactance
+* 24 x 4.29 um, about 6.8 ohm against 502 ohm of reactance
 xsw2p drainp2 gate2 vss vss sg13_lv_nmos w=103u l=0.13u ng=24 ad=19.56p as=20.85p pd=113u ps=122.2u
 xsw2n drainn2 gate2 vss vss sg13_lv_nmos w=103u l=0.13u ng=24 ad=19.56p as=20.85p pd=113u ps=122.2u
 * 0.3/0.4 um lifts the drain in 17 ns
@@ -132,7 +132,7 @@ xpullup1n2 pullupb1_s pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102
 * 65 fF plate
 xcap1p lp drainp1 cap_cmim w=6.58u l=6.58u
 xcap1n ln drainn1 cap_cmim w=6.58u l=6.58u
-* 10 x 4.12 um, 17.1 ohm against 1087 ohm of reactance
+* 10 x 4.53 um, about 15.5 ohm against 1003 ohm of reactance
 xsw1p drainp1 gate1 vss vss sg13_lv_nmos w=45.32u l=0.13u ng=10 ad=8.611p as=9.97p pd=49.5u ps=59.22u
 xsw1n drainn1 gate1 vss vss sg13_lv_nmos w=45.32u l=0.13u ng=10 ad=8.611p as=9.97p pd=49.5u ps=59.22u
 * 0.3/0.6 um lifts the drain in 12 ns
@@ -160,7 +160,7 @@ xpullup0n2 pullupb0_s pdb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102
 * 32 fF plate
 xcap0p lp drainp0 cap_cmim w=4.64u l=4.64u
 xcap0n ln drainn0 cap_cmim w=4.64u l=4.64u
-* 4 x 4.11 um, 42.9 ohm against 2174 ohm of reactance
+* 4 x 4.52 um, about 39 ohm against 2038 ohm of reactance
 xsw0p drainp0 gate0 vss vss sg13_lv_nmos w=18.08u l=0.13u ng=4 ad=3.436p as=4.792p pd=19.76u ps=29.46u
 xsw0n drainn0 gate0 vss vss sg13_lv_nmos w=18.08u l=0.13u ng=4 ad=3.436p as=4.792p pd=19.76u ps=29.46u
 * 0.3/0.6 um lifts the drain in 6 ns

@@ -48,15 +48,17 @@ values are in `doc/datasheet.md`.
 | noise_figure (stretch) | at most 15 dB at typical | 11.2 dB (estimate from .noise, 290 K source) | | extracted array | met |
 | p1db (stretch) | at least -30 dBm | | | model | not measured: comes from the model (pending) |
 
-The Q array figures are from its own bench at 5 corners and 8 samples each: steps between
+The Q array figures are from its own bench in the same CI run, at 5 corners and 8 samples each: steps between
 adjacent codes lie between 24.8 and 82.4 uS, and the LSB is 51 to 65 uS. The crossing runs
 (doc/crossings.md) and the drift run (doc/drift.md) are outside CI and name their own runs.
 
 CI took 47.5 minutes on this machine's 8 cores, over the specification's 30-minute aim. Most
-of it is the macro's 13 trim runs (about 2.5 minutes each alone), nine ring-down runs (about
-11.5 minutes each alone: a trim and three transients at an 8 ps step) and five wake-up runs
-(about 8 minutes each: a trim and one transient), with the Q array's 45 runs beside them. It
-has not been cut yet.
+of it is the macro's 13 trim runs, nine ring-down runs (a trim and three transients at an 8 ps
+step each) and five wake-up runs (a trim and one transient each), with the Q array's 45 runs
+beside them. Run alone at typical (`signoff sim signoff/gustel.toml BENCH --corner typical
+--samples 0`, 2026-12-21, commit 4a2c00e's circuits), a trim took 2.6 minutes, a ring-down 11.5
+and a wake-up 8.2. In the CI run the ring-down runs took 16 to 24 minutes each, because the
+two configurations run side by side. CI time has not been cut yet.
 
 ## Q array layout
 
