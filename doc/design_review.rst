@@ -63,7 +63,7 @@ project and was run; the last column names it.
        ff, and the datasheet states the drift allowed between trims.
      - Covered, except the wake-up at 85 C, by ``make drift`` (benches/drift.py, outside CI, schematic blocks with the
        extracted Q array, 2026-12-21), recorded in
-       doc/drift.md. A trim holds the 50 to 70 MHz window for about 6.5 K and 100 mV, and the
+       doc/drift.md. A trim holds the 50 to 70 MHz window for 5 to 8 K and about 90 mV, and the
        held codes oscillate after about 40 K of cooling, which the wake-up transient at -20 C
        shows as a steady limit cycle. The datasheet gives the retrim rule. The wake-up at 85 C
        that the mitigation names was not run; there the held codes are 147 to 150 MHz wide and

@@ -100,8 +100,8 @@ array, doc/drift.md):
 
 | Rule | Figure |
 |---|---|
-| A trim at 60 MHz stays within 50 to 70 MHz | about 6.5 K either way, and about 100 mV of supply either way |
-| Retrim qc after | 6 K or 100 mV of change since the last trim |
+| A trim near 60 MHz stays within 50 to 70 MHz | 5 to 8 K either way, about 90 mV of supply drop and over 90 mV of rise |
+| Retrim qc after | 5 K or 80 mV of change since the last trim |
 | Held codes oscillate after wake-up | about 40 K of cooling below the trim temperature (onset -11.7 to -13.8 C after a trim at 27 C) |
 | Q codes from the trimmed code to oscillation at the trim point | 9, one code used up every 4.7 K of cooling |
 | Frequency code | needs no retrim for drift |
@@ -112,6 +112,6 @@ array, doc/drift.md):
   from their schematics with estimated wire loads.
 - The filter does not track temperature. A held trim oscillates after about 40 K of cooling, so
   the receiver must retrim as above.
-- The input pair's tail keeps less than the plan's 50 mV of headroom at slow_hot (38 mV) and at
-  the slow_hot_bcs crossing (15 mV). Every row still holds (doc/crossings.md).
+- The input pair's tail keeps less than the plan's 50 mV of headroom at slow_hot (38 mV, schematic
+  array, 2026-12-20) and at the slow_hot_bcs crossing (15 mV, extracted array, 2026-12-21). Every row still holds (doc/crossings.md).
 - In-band compression and intercepts will come from the Verilog-A model, which is not built yet.

@@ -107,10 +107,11 @@ the coil's loss does not depend on the MOS corner.
 
 ## Rule for the receiver
 
-A trim that lands on 60 MHz at 1.20 V holds the specification's 50 to 70 MHz window for about
-6.5 K of cooling or warming (-7.2 and +6.0 K at tt) and for about 100 mV of supply in either
-direction (-89 mV at tt, and more than +120 mV). Temperature and supply were only moved one at a time, so a receiver should assume
-that their effects add. For example, a trim at 27 C and
+A trim that lands near 60 MHz at 1.20 V holds the specification's 50 to 70 MHz window for 6 to
+8 K of cooling or warming (-7.2 and +6.0 K at tt, -7.1 and +6.1 K at ss, -5.1 and +8.0 K at ff
+from its 57.8 MHz trim), for about 90 mV of supply drop (-89 mV at tt, -88 mV at ss) and for
+over 90 mV of supply rise (+94 mV at ff, more than +120 mV at tt). Temperature and supply were
+only moved one at a time, so a receiver should assume that their effects add. For example, a trim at 27 C and
 1.20 V that has since cooled by 4 K and lost 50 mV of supply is still about 60 - 6 + 5 = 59 MHz
 wide. A trim that landed away from 60 MHz has less room on one side, by 0.66 K per MHz.
 
@@ -121,7 +122,7 @@ codes above the trimmed one, and cooling uses up about one code of that margin e
 
 For the receiver this gives three rules:
 
-- Retrim the Q code whenever the temperature has moved 6 K or the supply 100 mV since the last
+- Retrim the Q code whenever the temperature has moved 5 K or the supply 80 mV since the last
   trim. The frequency code needs no retrim for drift, because the centre moves at most 2 MHz
   over the whole range.
 - Never wake the filter at codes trimmed more than 35 K warmer than the die. Such a filter is
