@@ -2,6 +2,7 @@
 """Ring-down bench: a 100 uA, 20 ps current pulse into the trimmed resonator 20 ns after wake-up."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -21,7 +22,7 @@ FLOOR_STEP = 6e-12
 
 
 def pulse(amps):
-    return f"[ 0 {amps} {RELEASE + PULSE_AFTER} 1p 1p 20p ]"
+    return f"0 {amps} {RELEASE + PULSE_AFTER} 1p 1p 20p"
 
 
 def main():
@@ -29,24 +30,37 @@ def main():
     _, result = macro.trim()
     fc, qc = result.fc, result.qc
     centre = macro.figures_at(fc, qc)["centre"]
+    macro.close()
 
-    # pulse and quiet runs on one grid, then a quiet run on a finer grid for the floor
+    # pulse and quiet runs on one grid in one session; the quiet run on a finer grid, which
+    # measures the floor, runs beside them in its own process
     sources = [
         f"vpd pdsrc 0 pulse({macro.vdd} 0 {RELEASE} 100p 100p 1 2)",
         "vemf emf 0 0",
-        f"iprobe ln lp pulse(0 {PULSE_AMPS} {RELEASE + PULSE_AFTER} 1p 1p 20p)",
+        f"iprobe ln lp pulse({pulse(PULSE_AMPS)})",
     ]
     control = [
         "save outp outn",
         "{tran}",
         "wrdata pulse.txt v(outp,outn)",
-        f"alter @iprobe[pulse] = {pulse(0)}",
+        f"alter @iprobe[pulse] = [ {pulse(0)} ]",
         "{tran}",
         "wrdata quiet.txt v(outp,outn)",
-        f"tran 1p {STOP} 0 {FLOOR_STEP}",
+    ]
+    finer = [
+        "save outp outn",
+        "{tran}",
         "wrdata finer.txt v(outp,outn)",
     ]
-    macro.session.run(macro.transient_body(fc, qc, sources, control, STOP), name="ringdown")
+    decks = {
+        "ringdown": macro.transient_body(fc, qc, sources, control, STOP),
+        "floor": macro.transient_body(fc, qc, [*sources[:2], f"iprobe ln lp pulse({pulse(0)})"], finer, STOP,
+                                      FLOOR_STEP),
+    }
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(macro.session.run, body, name=name) for name, body in decks.items()]
+        for run in runs:
+            run.result()
 
     folder = macro.session.folder
     runs = {name: spice.read_table(folder / f"{name}.txt") for name in ("pulse", "quiet", "finer")}

@@ -11,9 +11,10 @@ from gustel.macro import Macro, code_lines, print_figures  # noqa: E402
 
 
 def power(macro, fc, qc):
-    """Supply power from a quiet transient, averaged once the bias has settled."""
+    """Supply power from a quiet transient, averaged once the bias has settled. Nothing moves at
+    RF here, so the step is capped at 200 ps rather than the RF benches' 8 ps."""
     body = macro.transient_body(fc, qc, ["vpd pdsrc 0 0", "vemf emf 0 0", "iprobe ln lp 0"], [
-        "tran 10p 40n",
+        "tran 10p 40n 0 200p",
         "meas tran supply_a avg i(vsupply) from=30n to=40n",
         "let power_mw = -supply_a * {} * 1000".format(macro.vdd),
         'echo "power_mw = $&power_mw"',
@@ -48,11 +49,13 @@ def main():
     centre_steps = [abs(point.centre - here.centre) for (code, q), point in around.items()
                     if q == qc and code != fc and point is not None]
     width_steps = [abs(point.bandwidth - here.bandwidth) for (code, q), point in around.items()
-                   if code == fc and q in (qc - 1, qc + 1) and point is not None and point.stable]
+                   if code == fc and q in (qc - 1, qc + 1) and point is not None and search.is_stable(point)]
     unstable = search.first_unstable(fc, qc)
     margin = (unstable if unstable is not None else 64) - qc
     zero = search.points([(fc, 0)])[(fc, 0)]
     top = search.points([(fc, 63)])[(fc, 63)]
+    top_stable = top is not None and search.is_stable(top)
+    macro.close()
 
     print_figures({
         "bw_mhz": figures["bandwidth"] / 1e6,
@@ -62,14 +65,14 @@ def main():
         "nf_db": noise_figure(macro, fc, qc, figures["centre"]),
         "osc_margin_codes": margin,
         "bw_code0_mhz": zero.bandwidth if zero else None,
-        "bw_code63_mhz": (top.bandwidth if top.stable else -top.bandwidth) if top else None,
+        "bw_code63_mhz": (top.bandwidth if top_stable else -top.bandwidth) if top else None,
         "freq_step_mhz": max(centre_steps) if centre_steps else None,
         "q_step_mhz": max(width_steps) if width_steps else None,
         "trim_passes": result.passes,
         "trim_cycled": int(result.cycled),
         **macro.context(fc, qc, figures["centre"]),
     })
-    if top is not None and not top.stable:
+    if top is not None and not top_stable:
         print("note: bw_code63_mhz is negative because Q code 63 oscillates; its magnitude is the AC width")
     print("note: nf_db is an estimate from .noise; ngspice devices are silent in transient")
     if unstable is None:

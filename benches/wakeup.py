@@ -25,6 +25,7 @@ def main():
     fc, qc = result.fc, result.qc
     figures = macro.figures_at(fc, qc)
     centre = figures["centre"]
+    macro.close()
     predicted = TONE_EMF * 10 ** (figures["source_gain_db"] / 20)
 
     # replicas read the tail current density of each bias line (10 uA/um, L = 0.5 um)

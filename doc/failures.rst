@@ -166,3 +166,17 @@ Reference mirror in the model's transients
 Verilog-A keyword as a pin name
   OpenVAF refused the port ln, because ln is Verilog-A's natural logarithm. The model names the
   pin with the escaped identifier ``\ln``, and its position in the port list is unchanged.
+
+Trim operating points in gmin stepping
+  Every AC point of the trim computes its own operating point, and on the macro each one fails
+  direct Newton and takes 400 to 580 iterations of dynamic gmin stepping, about 1.1 s, while the
+  kit and the netlist take about 2.2 s to load. A trim was 23 ngspice processes and 68 analyses,
+  140 s at typical. We tried seeding every operating point from the run's first solution with a
+  .nodeset of all 262 circuit nodes. At the same codes the operating point then converges in 6 to
+  14 iterations, but from a solution at other codes it still falls into gmin stepping (447 to 582
+  iterations), because 116 nodes of the bank and the Q array follow the code bits. Nodesets that
+  follow the bits work (6 iterations), but they need alterparam and reset at every point, and a
+  reset costs 0.65 s, about what it saves. The trim therefore keeps one ngspice in pipe mode for
+  the whole bench run, skips the failing direct Newton attempt (noopiter), and runs the lp-ln
+  sign test only where the search reads it. A trim is now 32 responses and 11 sign tests in one
+  process, 38 s at typical with the same codes and figures (signoff sim, 2026-12-21).

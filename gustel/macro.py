@@ -2,6 +2,7 @@
 
 import math
 import re
+from dataclasses import replace
 
 import numpy as np
 
@@ -44,7 +45,7 @@ class Macro:
         self.vdd = spice.supply(self.session.corner)
         self.temp = spice.temperature(self.session.corner)
         self.responses = {}
-        self.batches = 0
+        self.pipe = None
 
     def body(self, sources, control):
         return "\n".join([
@@ -61,46 +62,75 @@ class Macro:
     def ac_sources(self):
         return ["vpd pdsrc 0 0", "vemf emf 0 dc 0 ac 1", "iprobe ln lp dc 0 ac 0"]
 
-    def evaluate(self, pairs):
-        """AC response and sign test at each (fc, qc), one ngspice session for the batch."""
-        self.batches += 1
+    def open(self):
+        """The bench run's ngspice session for AC points, started on first use."""
+        if self.pipe is None:
+            # Direct Newton failed at every trim point tried, so the operating points go
+            # straight to gmin stepping.
+            sources = [*self.ac_sources(), ".options noopiter"]
+            self.pipe = self.session.start(self.body(sources, []), name="points")
+        return self.pipe
+
+    def close(self):
+        if self.pipe is not None:
+            self.pipe.close()
+            self.pipe = None
+
+    def respond(self, pairs):
+        """AC response at each (fc, qc); the sign test is left to stability()."""
         folder = self.session.folder
-        control = []
+        commands = []
         for fc, qc in pairs:
-            tag = f"{fc}_{qc}"
-            control += code_lines(fc, qc, self.vdd)
-            control += [
+            output = folder / f"ac_{fc}_{qc}.txt"
+            output.unlink(missing_ok=True)
+            commands += code_lines(fc, qc, self.vdd)
+            commands += [
                 "alter @vemf[acmag]=1", "alter @iprobe[acmag]=0",
                 f"ac lin {FINE_POINTS} {SWEEP[0]} {SWEEP[1]}",
                 "let pins = v(outp,outn) / v(inp,inn)",
                 "let source = v(outp,outn) / v(emf)",
-                f"wrdata ac_{tag}.txt mag(pins) mag(source)",
-                "alter @vemf[acmag]=0", "alter @iprobe[acmag]=1",
-                f"ac lin {PROBE_POINTS} {SWEEP[0]} {SWEEP[1]}",
-                "let z = v(lp,ln)",
-                f"wrdata z_{tag}.txt real(z) imag(z)",
+                f"wrdata {output.name} mag(pins) mag(source)",
+                "destroy",
             ]
-        self.session.run(self.body(self.ac_sources(), control), name=f"ac{self.batches}")
-        found = {}
-        for fc, qc in pairs:
-            found[(fc, qc)] = self.read_point(fc, qc)
-        return found
+        self.open().command(commands)
+        return {(fc, qc): self.read_point(fc, qc) for fc, qc in pairs}
 
     def read_point(self, fc, qc):
-        folder = self.session.folder
-        ac = spice.read_table(folder / f"ac_{fc}_{qc}.txt")
-        probe = spice.read_table(folder / f"z_{fc}_{qc}.txt")
+        ac = spice.read_table(self.session.folder / f"ac_{fc}_{qc}.txt")
         self.responses[(fc, qc)] = ac
         try:
             centre, bandwidth, _ = measure.passband(ac["frequency"], ac["mag(pins)"])
         except measure.MeasurementError:
             return None
+        return Point(fc, qc, centre / 1e6, bandwidth / 1e6, None)
+
+    def stability(self, point):
+        """Sign test: the real part of the lp-ln impedance at the point's centre."""
+        fc, qc = point.fc, point.qc
+        output = self.session.folder / f"z_{fc}_{qc}.txt"
+        output.unlink(missing_ok=True)
+        self.open().command([
+            *code_lines(fc, qc, self.vdd),
+            "alter @vemf[acmag]=0", "alter @iprobe[acmag]=1",
+            f"ac lin {PROBE_POINTS} {SWEEP[0]} {SWEEP[1]}",
+            "let z = v(lp,ln)",
+            f"wrdata {output.name} real(z) imag(z)",
+            "destroy",
+        ])
+        probe = spice.read_table(output)
+        centre = point.centre * 1e6
         impedance = complex(np.interp(centre, probe["frequency"], probe["real(z)"]),
                             np.interp(centre, probe["frequency"], probe["imag(z)"]))
-        return Point(fc, qc, centre / 1e6, bandwidth / 1e6, measure.is_stable(impedance))
+        return measure.is_stable(impedance)
+
+    def evaluate(self, pairs):
+        """Response and sign test at each (fc, qc)."""
+        found = self.respond(pairs)
+        return {pair: point if point is None else replace(point, stable=self.stability(point))
+                for pair, point in found.items()}
 
     def trim(self):
-        search = Trim(self.evaluate, centre=ROW_CENTRE, bandwidth=ROW_BANDWIDTH)
+        search = Trim(self.respond, centre=ROW_CENTRE, bandwidth=ROW_BANDWIDTH, stability=self.stability)
         return search, search.run()
 
     def figures_at(self, fc, qc):

@@ -2,8 +2,10 @@
 
 import os
 import re
+import select
 import subprocess
 import threading
+import time
 import tomllib
 from pathlib import Path
 
@@ -21,6 +23,9 @@ _FATAL = re.compile(
     r"|too (few|many) parameters for subcircuit|unable to open input file",
     re.I | re.M,
 )
+
+
+_PROMPT = re.compile(r"^ngspice \d+ -> ")
 
 
 class SimulationError(RuntimeError):
@@ -197,6 +202,15 @@ class Session:
         self.count += 1
         return run_deck(self.deck(body, title), self.folder, name, self.environment(), timeout)
 
+    def start(self, body, name="pipe", title="gustel run"):
+        """A persistent ngspice holding this deck, for many small analyses in one process."""
+        self.count += 1
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(self.deck(body, title))
+        pipe = Pipe(self.folder, self.environment(), name)
+        pipe.command([f"source {deck.name}"])
+        return pipe
+
 
 def run_deck(text, folder, name="run", env=None, timeout=3600):
     """Run a whole deck in folder with ngspice; raise on any simulator error. Returns the log text."""
@@ -221,6 +235,80 @@ def run_deck(text, folder, name="run", env=None, timeout=3600):
         detail = "; ".join(found[:3]) or f"exit code {done.returncode}"
         raise SimulationError(f"ngspice failed on {deck}: {detail}")
     return text
+
+
+class Pipe:
+    """ngspice in pipe mode. Each command batch ends with an echoed marker, and the output up to
+    it is checked for simulator errors and appended to the log."""
+
+    def __init__(self, folder, env, name="pipe", timeout=900):
+        self.folder = Path(folder)
+        self.timeout = timeout
+        self.log = self.folder / f"{name}.log"
+        self.log.write_text("")
+        self.count = 0
+        self.pending = b""
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, env=env, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.command(["set noaskquit"])
+
+    def command(self, lines, timeout=None):
+        """Run control lines; raise on any simulator error. Returns their output."""
+        if self.process.poll() is not None:
+            raise SimulationError(f"ngspice in {self.folder} has exited ({self.process.returncode})")
+        self.count += 1
+        marker = f"gustel-batch-{self.count}-done"
+        text = "\n".join([*lines, f"echo {marker}", ""])
+        try:
+            self.process.stdin.write(text.encode())
+            self.process.stdin.flush()
+        except BrokenPipeError as error:
+            raise SimulationError(f"ngspice in {self.folder} closed its input") from error
+        output = self._read_until(marker, timeout or self.timeout)
+        with self.log.open("a") as log:
+            log.write(output)
+        found = [line.strip() for line in output.splitlines() if _FATAL.search(line)]
+        if found:
+            self.close()
+            raise SimulationError(f"ngspice failed in {self.log}: {'; '.join(found[:3])}")
+        return output
+
+    def _read_until(self, marker, timeout):
+        stream = self.process.stdout.fileno()
+        lines = []
+        deadline = time.monotonic() + timeout
+        while True:
+            *complete, self.pending = self.pending.split(b"\n")
+            for index, raw in enumerate(complete):
+                line = raw.decode(errors="replace")
+                # after an error ngspice stops echoing commands, so the output follows the prompt
+                if _PROMPT.sub("", line.strip()) == marker:
+                    rest = complete[index + 1:]
+                    self.pending = b"\n".join([*rest, self.pending]) if rest else self.pending
+                    return "\n".join(lines) + "\n"
+                lines.append(line)
+            if time.monotonic() > deadline:
+                self.close()
+                raise SimulationError(f"ngspice ran past {timeout} s in {self.folder}")
+            ready, _, _ = select.select([stream], [], [], 1.0)
+            if ready:
+                chunk = os.read(stream, 65536)
+                if not chunk:
+                    with self.log.open("a") as log:
+                        log.write("\n".join(lines) + self.pending.decode(errors="replace"))
+                    self.close()
+                    raise SimulationError(f"ngspice in {self.folder} ended before {marker}")
+                self.pending += chunk
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write(b"quit\n")
+                self.process.stdin.close()
+                self.process.wait(timeout=30)
+            except (BrokenPipeError, OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
 
 
 def read_table(path):

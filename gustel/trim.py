@@ -1,6 +1,6 @@
 """Frequency and Q trim search over the two codes."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 FC_CODES = range(32)
 QC_CODES = range(64)
@@ -33,13 +33,15 @@ class Trim:
     """Trim search against an evaluator.
 
     evaluate(pairs) takes a list of (fc, qc) and returns {pair: Point or None}; None marks a
-    pair whose passband could not be measured. Results are cached, so the evaluator sees each
-    pair once.
+    pair whose passband could not be measured. A point may leave stable as None, and the sign
+    test stability(point) then runs only when the search needs it. Results are cached, so each
+    pair is evaluated and tested once.
     """
 
     def __init__(self, evaluate, centre=2440.0, bandwidth=60.0, centre_window=10.0, bandwidth_window=10.0,
-                 passes=4):
+                 passes=4, stability=None):
         self.evaluate = evaluate
+        self.stability = stability
         self.centre = centre
         self.bandwidth = bandwidth
         self.centre_window = centre_window
@@ -55,6 +57,21 @@ class Trim:
                 self.known[pair] = found.get(pair)
         return {pair: self.known[pair] for pair in pairs}
 
+    def is_stable(self, point):
+        if point.stable is None:
+            if self.stability is None:
+                raise TrimError(f"no sign test for ({point.fc}, {point.qc})")
+            point = replace(point, stable=bool(self.stability(point)))
+            self.known[(point.fc, point.qc)] = point
+        return point.stable
+
+    def first_stable(self, points, key):
+        """The first point in key order that passes the sign test, testing no further."""
+        for point in sorted((point for point in points if point is not None), key=key):
+            if self.is_stable(point):
+                return point
+        return None
+
     def margin(self, point):
         """Room to both windows in MHz; negative where a window is missed."""
         return min(self.centre_window - abs(point.centre - self.centre),
@@ -62,17 +79,17 @@ class Trim:
 
     def pick_fc(self, qc, candidates):
         found = self.points([(fc, qc) for fc in candidates])
-        usable = [point for point in found.values() if point is not None and point.stable]
-        if not usable:
+        best = self.first_stable(found.values(), lambda point: (abs(point.centre - self.centre), point.fc))
+        if best is None:
             raise TrimError(f"no stable frequency code at Q code {qc}")
-        return min(usable, key=lambda point: (abs(point.centre - self.centre), point.fc)).fc
+        return best.fc
 
     def pick_qc(self, fc, candidates):
         found = self.points([(fc, qc) for qc in candidates])
-        usable = [point for point in found.values() if point is not None and point.stable]
-        if not usable:
+        best = self.first_stable(found.values(), lambda point: (abs(point.bandwidth - self.bandwidth), point.qc))
+        if best is None:
             raise TrimError(f"no stable Q code at frequency code {fc}")
-        return min(usable, key=lambda point: (abs(point.bandwidth - self.bandwidth), point.qc)).qc
+        return best.qc
 
     def bracket(self, pairs, above):
         """Codes either side of the crossing of a quantity that falls along pairs.
@@ -107,7 +124,7 @@ class Trim:
     def first_qc(self, fc):
         # signed width: an unstable code reads as negative, so the width falls along the codes
         pairs = [(fc, qc) for qc in QC_CODES]
-        near = self.bracket(pairs, lambda point: point.stable and point.bandwidth > self.bandwidth)
+        near = self.bracket(pairs, lambda point: point.bandwidth > self.bandwidth and self.is_stable(point))
         return self.pick_qc(fc, [qc for _, qc in near])
 
     def run(self):
@@ -133,7 +150,8 @@ class Trim:
             # out of passes without agreement: keep the best pair seen near the last one
             fc, qc = self.settle_cycle(history[-2:])
         point = self.points([(fc, qc)])[(fc, qc)]
-        return Result(fc, qc, point, passes, cycled, history)
+        self.is_stable(point)
+        return Result(fc, qc, self.known[(fc, qc)], passes, cycled, history)
 
     def settle_cycle(self, pairs):
         """The pair with most margin to both windows in the 2 x 2 neighbourhood of a cycle."""
@@ -142,10 +160,9 @@ class Trim:
         fcs = _span(fcs, FC_CODES)
         qcs = _span(qcs, QC_CODES)
         found = self.points([(fc, qc) for fc in fcs for qc in qcs])
-        usable = [point for point in found.values() if point is not None and point.stable]
-        if not usable:
+        best = self.first_stable(found.values(), lambda point: (-self.margin(point), point.qc, point.fc))
+        if best is None:
             raise TrimError(f"no stable pair near {pairs}")
-        best = max(usable, key=lambda point: (self.margin(point), -point.qc, -point.fc))
         return best.fc, best.qc
 
     def first_unstable(self, fc, qc):
@@ -156,11 +173,11 @@ class Trim:
         pairs = [(fc, code) for code in QC_CODES if code >= qc]
         if len(pairs) < 2:
             return None
-        near = self.bracket(pairs, lambda point: point.stable)
+        near = self.bracket(pairs, self.is_stable)
         found = self.points(near)
         for pair in near:
             point = found[pair]
-            if pair[1] > qc and point is not None and not point.stable:
+            if pair[1] > qc and point is not None and not self.is_stable(point):
                 return pair[1]
         return None
 

@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import pytest
 
 from gustel.trim import Point, Trim, TrimError
@@ -88,3 +90,38 @@ def test_missing_points_are_not_chosen():
         return None if qc == 20 else synthetic(fc, qc)
     result = Trim(evaluator(holes)).run()
     assert result.qc in (19, 21)
+
+
+def lazy(model, tested):
+    """The same filter with the sign test split off, as the macro runs it."""
+    def evaluate(pairs):
+        return {pair: replace(model(*pair), stable=None) for pair in pairs}
+
+    def stability(point):
+        tested.append((point.fc, point.qc))
+        return model(point.fc, point.qc).stable
+    return evaluate, stability
+
+
+@pytest.mark.parametrize("model", [synthetic, cycling, lambda fc, qc: synthetic(fc, qc, unstable_from=15)])
+def test_lazy_sign_test_gives_the_same_trim(model):
+    eager = Trim(evaluator(model)).run()
+    tested, seen = [], []
+    evaluate, stability = lazy(model, tested)
+    search = Trim(lambda pairs: seen.extend(pairs) or evaluate(pairs), stability=stability)
+    result = search.run()
+    assert (result.fc, result.qc, result.cycled) == (eager.fc, eager.qc, eager.cycled)
+    assert result.point.stable is True
+    assert len(tested) == len(set(tested))
+    assert len(tested) < len(seen)
+
+
+def test_lazy_sign_test_finds_the_first_unstable_code():
+    tested = []
+    evaluate, stability = lazy(synthetic, tested)
+    assert Trim(evaluate, stability=stability).first_unstable(15, 20) == 40
+
+
+def test_untested_point_without_sign_test_fails():
+    with pytest.raises(TrimError):
+        Trim(lambda pairs: {pair: replace(synthetic(*pair), stable=None) for pair in pairs}).run()
