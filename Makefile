@@ -87,9 +87,11 @@ layout:
 layout-png: layout
 	$(KLAYOUT_RUN) layout/render.py
 
-# the extracted Q array that the macro benches simulate: Magic's netlist from signoff extract,
-# with shorted dummies dropped and fingers merged (gustel/netlist.py)
+# the extracted Q array that every bench simulates: Magic's netlist from signoff extract, with
+# shorted dummies dropped and fingers merged (gustel/netlist.py)
+# The Q array's configuration names this file as its own netlist, and signoff extract refuses
+# to run while it is missing, so the extraction clears that name.
 .PHONY: pex
 pex: layout
-	signoff extract signoff/gustel_qarray.toml gustel_qarray
+	signoff extract -D qarray_netlist= signoff/gustel_qarray.toml gustel_qarray
 	$(PYTHON) -m gustel.netlist build/extracted/gustel_qarray.spice build/pex/gustel_qarray.spice

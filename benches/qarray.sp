@@ -17,6 +17,11 @@ vqc0 qc0 0 0
 vpd pd 0 0
 xdut lp ln qc5 qc4 qc3 qc2 qc1 qc0 bn_q pd vdd 0 gustel_qarray
 
+* Operating points skip the plain Newton start and go straight to gmin stepping.
+* The plain start fails for every code at slow_cold and for 24 to 37 of the 64 at
+* typical, slow_hot and fast_cold, and each failure costs 100 iterations.
+.options noopiter
+
 .control
 set num_threads=1
 let freq = 2.44e9
@@ -24,8 +29,7 @@ let g = vector(64)
 let done = vector(64)
 
 * code sources switch between 0 and the supply, read from the deck
-op
-let measured = v(vdd)
+let measured = @vdd[dc]
 set supply = $&measured
 setplot const
 let code = 0
