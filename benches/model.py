@@ -6,6 +6,7 @@ import math
 import os
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -32,6 +33,12 @@ DRIVE_PERIODS = 10
 DRIVE_STEP = 4e-12
 DRIVE_OPTIONS = ".options method=gear reltol=1e-5 vntol=1n abstol=1e-12"
 
+# Direct Newton fails at most codes of the Q array, alone or in the core, and wastes about 100
+# iterations before gmin stepping takes over, so these operating points start with gmin stepping.
+# Source stepping was quicker still, but at slow_cold it put the core at qc 6 on another point,
+# up to 2.5e-4 away in conductance.
+GMIN_STEPPING = ".options noopiter"
+
 # bias release
 RELEASE = 5e-9
 SETTLE_STOP = 60e-9
@@ -39,6 +46,12 @@ SETTLE_STEP = 50e-12
 
 # model transients
 MODEL_STEP = 2e-12
+# Only the last 26 ns of each run are written, a nanosecond more than the records' window. The
+# time steps are exactly those of a run that writes every point.
+MODEL_KEPT = records.WINDOW + 1e-9
+# The model decks use only the kit's capacitor and resistor, so their header leaves out the other
+# libraries. Loading the MOS library took a fifth of each record run.
+UNUSED_LIBRARIES = re.compile(r"mos|hbt|dio|bondpad", re.I)
 CHECK_DBM = -60.0
 CHECK_STOP = 90e-9
 CHECK_WINDOW = 25e-9
@@ -183,6 +196,7 @@ class Fitter:
         body = "\n".join([
             ".param fcode=0 qcode=0",
             f".include {fixture}",
+            GMIN_STEPPING,
             "vpd pdsrc 0 0",
             "vemf emf 0 dc 0 ac 0",
             f"vlp lp 0 dc {self.vdd} ac 0.5",
@@ -226,8 +240,8 @@ class Fitter:
                 for code in range(2 ** width)}
 
     def array_codes(self, bias):
-        table = self.code_sweep("qc", 6, self.array("lp", "ln"), [f"vbias bn_q 0 {bias:.9g}"],
-                                "array", "gustel Q array over its codes")
+        held = [f"vbias bn_q 0 {bias:.9g}", GMIN_STEPPING]
+        table = self.code_sweep("qc", 6, self.array("lp", "ln"), held, "array", "gustel Q array over its codes")
         return fit.fit_bits({code: real for code, (real, _) in table.items()}, 6)
 
     def bank_codes(self):
@@ -262,16 +276,16 @@ class Fitter:
     def drive(self):
         nets = self.blocks()
         body = "\n".join([
-            ".param pairamp=0 arrayamp=0",
             *nets,
             DRIVE_OPTIONS,
+            GMIN_STEPPING,
             *fixture_lines(*SOURCE),
-            f"vemf emf 0 dc 0 ac 0 sin(0 {{pairamp}} {DRIVE_FREQUENCY})",
+            f"vemf emf 0 dc 0 ac 0 sin(0 0 {DRIVE_FREQUENCY})",
             f"vgmp gmp 0 dc {self.vdd}",
             f"vgmn gmn 0 dc {self.vdd}",
             self.pair("gmp", "gmn"),
-            f"varrp lp 0 dc {self.vdd} ac 0 sin({self.vdd} {{arrayamp / 2}} {DRIVE_FREQUENCY})",
-            f"varrn ln 0 dc {self.vdd} ac 0 sin({self.vdd} {{-arrayamp / 2}} {DRIVE_FREQUENCY})",
+            f"varrp lp 0 dc {self.vdd} ac 0 sin({self.vdd} 0 {DRIVE_FREQUENCY})",
+            f"varrn ln 0 dc {self.vdd} ac 0 sin({self.vdd} 0 {DRIVE_FREQUENCY})",
             *code_sources("qc", 6, self.qc, self.vdd),
             self.array("lp", "ln"),
             f"vbufp bufp 0 dc {self.vdd} ac 0",
@@ -307,12 +321,14 @@ class Fitter:
         return self.simulate(body, "model_drive", "gustel input pair, Q array and buffer", outputs)
 
     def drive_runs(self):
+        """The amplitudes are altered on the sources, because alterparam needs a reset, which
+        parses the whole netlist again."""
         lines = []
         for name, (pair, array) in LEVELS.items():
             lines += [
-                f"alterparam pairamp={pair}",
-                f"alterparam arrayamp={array}",
-                "reset",
+                f"alter @vemf[sin] = [ 0 {pair} {DRIVE_FREQUENCY} ]",
+                f"alter @varrp[sin] = [ {self.vdd} {array / 2} {DRIVE_FREQUENCY} ]",
+                f"alter @varrn[sin] = [ {self.vdd} {-array / 2} {DRIVE_FREQUENCY} ]",
                 f"tran {DRIVE_STEP} {DRIVE_STOP} 0 {DRIVE_STEP}",
                 "let vpins = v(inp) - v(inn)",
                 "let ipair = (i(vgmp) - i(vgmn)) / 2",
@@ -405,17 +421,16 @@ class Fitter:
 
     def run(self):
         """Every fit run, two ngspice processes at a time, then the parameters."""
-        def drive():
-            return self.drive_results(self.drive()), self.settling()
-
         def small():
             array_g = self.array_codes(self.bias_voltage())
             bank_g, bank_c = self.bank_codes()
-            return array_g, bank_g, bank_c, self.core()
+            return self.settling(), array_g, bank_g, bank_c, self.core()
 
+        # the drive runs about as long as the rest together
         with ThreadPoolExecutor(max_workers=2) as pool:
-            driven, measured = pool.submit(drive), pool.submit(small)
-            (drive, tau), (array_g, bank_g, bank_c, points) = driven.result(), measured.result()
+            driven = pool.submit(lambda: self.drive_results(self.drive()))
+            measured = pool.submit(small)
+            drive, (tau, array_g, bank_g, bank_c, points) = driven.result(), measured.result()
         core = fit.fit_core(points, bank_c, bank_g, array_g, (self.fc, self.qc))
 
         scale = core.scale
@@ -459,9 +474,12 @@ class FittedModel:
         self.folder = session.folder / "model"
         self.folder.mkdir(parents=True, exist_ok=True)
         self.count = 0
+        self.counting = threading.Lock()
         self.card = self.folder / f"{CARD}.spice"
         self.card.write_text(self.card_text())
         self.coil = subckt_text(session.cells.read_text(), "gustel_coil")
+        self.header = self.folder / "header_model.spice"
+        self.header.write_text(self.header_text(session.header.read_text()))
 
         # The model's reference pin is a resistor, so an ideal 20 uA source stands in for the
         # PSP mirror, which would make every record transient nearly three times as slow.
@@ -488,6 +506,18 @@ class FittedModel:
         return "\n".join(lines)
 
     @staticmethod
+    def header_text(text):
+        """The corner header without its transistor, HBT, diode and pad libraries."""
+        kept = []
+        for line in text.splitlines():
+            words = line.split()
+            library = len(words) > 1 and words[0].lower() in (".lib", ".include", ".inc")
+            if library and UNUSED_LIBRARIES.search(Path(words[1]).name):
+                continue
+            kept.append(line)
+        return "\n".join(kept) + "\n"
+
+    @staticmethod
     def init_lines():
         given = os.environ.get("SPICE_USERINIT_DIR")
         if given:
@@ -502,7 +532,7 @@ class FittedModel:
     def deck(self, fc, qc, sources, control, title):
         return "\n".join([
             f"* {title}",
-            f".include {self.session.header}",
+            f".include {self.header}",
             self.coil,
             f".include {self.card}",
             f".param fcode={fc} qcode={qc}",
@@ -518,9 +548,11 @@ class FittedModel:
         ])
 
     def simulate(self, fc, qc, sources, control, title):
-        """Run one model deck; control may name its output file {out}. Returns that file's table."""
-        self.count += 1
-        name = f"model{self.count}"
+        """Run one model deck; control may name its output file {out}. Returns that file's table.
+        Two threads may call it at once."""
+        with self.counting:
+            self.count += 1
+            name = f"model{self.count}"
         output = self.folder / f"{name}.txt"
         output.unlink(missing_ok=True)
         control = [line.replace("{out}", output.name) for line in control]
@@ -539,9 +571,9 @@ class FittedModel:
             "wrdata {out} mag(pins) mag(source)",
         ], "gustel model AC")
 
-    def run(self, tones, stop, window_start=0.0):
+    def run(self, tones, stop):
         """Transient of the model at the trimmed codes with tones (frequency, EMF amplitude) on the
-        source; times and v(outp,outn) from window_start on."""
+        source; times and v(outp,outn) over the last MODEL_KEPT of the run."""
         sources = ["vpd pdsrc 0 0", spice.TRANSIENT_OPTIONS]
         if not tones:
             sources.append("vemf emf 0 0")
@@ -551,11 +583,10 @@ class FittedModel:
             sources.append(f"vemf{index} {upper} {lower} dc 0 sin(0 {amplitude:.12g} {frequency:.12g})")
         table = self.simulate(self.fc, self.qc, sources, [
             "save outp outn",
-            f"tran 1p {stop} 0 {MODEL_STEP}",
+            f"tran 1p {stop} {max(stop - MODEL_KEPT, 0):.12g} {MODEL_STEP}",
             "wrdata {out} v(outp,outn)",
         ], "gustel model transient")
-        keep = table["time"] >= window_start
-        return table["time"][keep], table["v(outp,outn)"][keep]
+        return table["time"], table["v(outp,outn)"]
 
 
 def check_transient(model, centre):
@@ -604,9 +635,9 @@ def main():
         print(f"model: transient and AC gains differ by {tran_error:.3f} dB, over {CHECK_LIMIT_DB} dB")
         sys.exit(1)
 
-    # large-signal records on the model (gustel/records.py)
+    # large-signal records on the model, two runs at a time (gustel/records.py)
     reasons = {}
-    print_figures(records.measure_all(model.run, centre, reasons))
+    print_figures(records.measure_all(model.run, centre, reasons, workers=2))
     for name, reason in reasons.items():
         print(f"note: {name}: {reason}")
     print(f"note: {model.count} model runs")

@@ -1,6 +1,8 @@
 """Large-signal records from transients: in-band P1dB, desensitisation and two-tone IIP3."""
 
 import math
+import threading
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -241,50 +243,68 @@ class Counted:
     def __init__(self, run):
         self.run = run
         self.count = 0
+        self.counting = threading.Lock()
 
     def __call__(self, tones, stop):
-        self.count += 1
+        with self.counting:
+            self.count += 1
         return self.run(tones, stop)
 
 
-def measure_all(run, centre_hz, reasons=None):
+def _attempt(measurement):
+    """The measurement's value and None, or None and the reason it gave no figure."""
+    try:
+        return measurement(), None
+    except RecordError as error:
+        return None, str(error)
+
+
+def measure_all(run, centre_hz, reasons=None, workers=1):
     """Every record as figure name -> value, with each tone's offset from the model's centre.
 
     A record that ran but gave no figure is None, and its reason goes into reasons when given.
-    A broken waveform or a simulator failure is not caught.
+    A broken waveform or a simulator failure is not caught. With two workers, two records run
+    at a time, so run must be safe to call from two threads; the figures are the same.
     """
     if not centre_hz > 0 or not math.isfinite(centre_hz):
         raise MeasurementError(f"measure_all: centre {centre_hz}")
     reasons = {} if reasons is None else reasons
     counted = Counted(run)
-    figures = {"tone_offset_mhz": (GRID_CENTRE - centre_hz) / 1e6}
 
-    def attempt(name, measurement):
-        try:
-            return measurement()
-        except RecordError as error:
-            reasons[name] = str(error)
-            return None
+    # Every job waits only on jobs submitted before it, which have started by then, so neither
+    # worker can wait on a job that is still queued.
+    pool = ThreadPoolExecutor(max_workers=workers)
+    try:
+        reference = pool.submit(centre_gain, counted, P1DB_RANGE[0] - REFERENCE_BELOW_DB)
+        quiet = pool.submit(centre_gain, counted, DESENSE_TONE_DBM)
+        compression = pool.submit(_attempt, lambda: p1db(counted, reference.result()))
+        jobs = {"p1db_dbm": compression}
+        for offset in DESENSE_OFFSETS:
+            jobs[f"desense_{tag(offset)}_dbm"] = pool.submit(
+                _attempt, lambda offset=offset: desense(counted, offset, quiet.result()))
+        for spacing in IIP3_SPACINGS:
+            jobs[f"iip3_{tag(spacing)}_dbm"] = pool.submit(_attempt, lambda spacing=spacing: iip3(
+                counted, spacing, reference.result(), iip3_upper(compression.result()[0])))
+        found = {name: job.result() for name, job in jobs.items()}
+    finally:
+        pool.shutdown(cancel_futures=True)
 
     # in-band compression
-    reference = centre_gain(counted, P1DB_RANGE[0] - REFERENCE_BELOW_DB)
-    compression = attempt("p1db_dbm", lambda: p1db(counted, reference))
-    figures["p1db_dbm"] = compression
+    figures = {"tone_offset_mhz": (GRID_CENTRE - centre_hz) / 1e6, "p1db_dbm": found["p1db_dbm"][0]}
 
     # desensitisation of a -45 dBm centre tone
-    quiet = centre_gain(counted, DESENSE_TONE_DBM)
     for offset in DESENSE_OFFSETS:
         name = f"desense_{tag(offset)}"
-        figures[f"{name}_dbm"] = attempt(f"{name}_dbm", lambda: desense(counted, offset, quiet))
+        figures[f"{name}_dbm"] = found[f"{name}_dbm"][0]
         figures[f"{name}_offset_mhz"] = (GRID_CENTRE + offset - centre_hz) / 1e6
 
     # two-tone intercepts, referred through the reference run's centre gain
     for spacing in IIP3_SPACINGS:
         name = f"iip3_{tag(spacing)}"
-        found = attempt(f"{name}_dbm", lambda: iip3(counted, spacing, reference, iip3_upper(compression)))
-        figures[f"{name}_dbm"], figures[f"{name}_slope"] = found or (None, None)
+        figures[f"{name}_dbm"], figures[f"{name}_slope"] = found[f"{name}_dbm"][0] or (None, None)
         figures[f"{name}_near_offset_mhz"] = (GRID_CENTRE + spacing - centre_hz) / 1e6
         figures[f"{name}_far_offset_mhz"] = (GRID_CENTRE + 2 * spacing - centre_hz) / 1e6
 
+    reasons.update({name: reason for name, (_, reason) in found.items() if reason is not None})
     figures["record_runs"] = counted.count
     return figures

@@ -325,3 +325,21 @@ def test_measure_all_reports_a_failed_record():
     assert figures["p1db_dbm"] is not None
     assert figures["iip3_p40_dbm"] is None and figures["iip3_p40_slope"] is None
     assert "rises" in reasons["iip3_p40_dbm"]
+
+
+def test_measure_all_on_two_workers_matches_one():
+    limiter = synthetic(lambda x: A1 * x / (1 + (x / emf(-25)) ** 4) ** 0.25, PRE, POST)
+    alone, shared = {}, {}
+    figures = records.measure_all(limiter, 2437.3e6, alone)
+    assert records.measure_all(limiter, 2437.3e6, shared, workers=2) == figures
+    assert list(shared.items()) == list(alone.items()) and alone
+
+
+def test_measure_all_on_two_workers_stops_on_a_broken_run():
+    def run(tones, stop):
+        times, values = synthetic(tanh(2.0, 0.02))(tones, stop)
+        if len(tones) > 1:
+            values[-1] = np.inf
+        return times, values
+    with pytest.raises(MeasurementError, match="finite"):
+        records.measure_all(run, 2440e6, workers=2)
