@@ -24,13 +24,13 @@ test: model unit signoff
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, each with its own share of the cores: the Q array's 45
-# short runs take two, the macro the rest less one. Started with every core each, the two
-# loaded the machine twice over and stretched the macro's ring-down runs towards signoff's
-# 30-minute limit for one run. Each log is printed whole once both have ended.
+# The configurations run side by side, each with its own share of the cores. The Q array's 45
+# runs take about 11 CPU-minutes and get one core, and the macro's runs get every core, because
+# on a 2-core machine one core would leave the macro's 140 or so CPU-minutes past CI's limit.
+# Each log is printed whole once both have ended.
 CORES := $(shell nproc)
-QARRAY_CORES := 2
-MACRO_CORES := $(shell n=$$(( $(CORES) - 1 )); [ $$n -ge 1 ] && echo $$n || echo 1)
+QARRAY_CORES := 1
+MACRO_CORES := $(CORES)
 
 CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 

@@ -605,6 +605,7 @@ def main():
     _, result = macro.trim()
     fc, qc = result.fc, result.qc
     transistors = macro.figures_at(fc, qc)
+    macro.close()
 
     fitter = Fitter(macro, fc, qc, transistors["centre"], transistors["bandwidth"])
     params = fitter.run()
