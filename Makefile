@@ -25,8 +25,8 @@ unit: setup
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each with its own share of the cores. The Q array's 45
-# runs take about 11 CPU-minutes and get one core, and the macro's runs get every core, because
-# on a 2-core machine one core would leave the macro's 140 or so CPU-minutes past CI's limit.
+# runs take about 11 CPU-minutes and get one core. The macro's runs get every core, because on a
+# 2-core machine one core would leave their 150 or so CPU-minutes past CI's limit.
 # Each log is printed whole once both have ended.
 CORES := $(shell nproc)
 QARRAY_CORES := 1

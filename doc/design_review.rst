@@ -141,8 +141,7 @@ project and was run; the last column names it.
        the step row at slow_cold (doc/failures.rst).
 
 A second review read the model, the CI budget and the vg_in loop against the whole design,
-again by reading and hand calculation. DR-15, the CI budget, is covered by the sign-off time
-work and is not in this table yet.
+again by reading and hand calculation.
 
 .. list-table::
    :header-rows: 1
@@ -173,6 +172,21 @@ work and is not in this table yet.
        1% for the array at typical). The array's knee comes out at 0.31 V. tests/test_fit.py
        fits a synthetic tanh back to its limit. make model-check runs the macro at the model's
        P1dB at typical and finds 0.91 dB of compression against the model's 1 dB.
+   * - DR-15
+     - medium
+     - CI took 47 to 55 minutes on about 230 CPU-minutes before the model bench, which adds
+       about 50 with its fault. A ring-down run took 11.5 minutes alone and came within a few
+       minutes of signoff's 30-minute run limit under load.
+     - A budget of about 200 CPU-minutes for every sign-off run and no run over 10 minutes
+       alone. The trim keeps one ngspice in pipe mode for the whole bench run, starts every
+       operating point with gmin stepping and runs the lp-ln sign test only where the search
+       reads it. The ring-down's floor run runs beside its pulse and quiet runs. The Q array's
+       configuration simulates the reduced extraction, and each configuration gets its share of
+       the cores. Operating points seeded from the run's first solution were tried and dropped
+       (doc/failures.rst).
+     - The README's bench table gives the runs per CI and the minutes per run. The clean-clone
+       CI run of commit 2b10ed0 (2026-12-21) kept every row, corner, sample and fault and took
+       24.3 minutes and 169 CPU-minutes. The longest run alone, a wake-up, takes 5 to 6 minutes.
    * - DR-16
      - medium
      - Two-tone products near a trimmed centre such as 2437.3 MHz leak into a 25 ns window, tones

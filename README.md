@@ -25,14 +25,16 @@ powers down to leakage between receive windows and wakes within 150 ns.
 ## Results
 
 The macro figures come from `signoff run signoff/gustel.toml` in the CI run of 2026-12-21 on a
-clean clone of commit 6fb2b19 (`.ci/run`, 64.4 minutes), which ended SIGNOFF PASS. The macro
+clean clone of commit 2b10ed0 (`.ci/run`, 24.3 minutes), which ended SIGNOFF PASS. The macro
 benches simulate the drawn Q array's extracted netlist and the schematics of the other five
 blocks (transistors with estimated wire loads); the Source column says "extracted array" for
 them. The vgloop deck simulates the bias and input-pair schematics, and the model rows come from
 the Verilog-A model fitted at each corner in the same run. Mismatch figures are over the
 fixed-seed samples at typical. The Q array's own rows come from `signoff run
-signoff/gustel_qarray.toml` in the same CI run, on the extracted layout alone. Per-corner values
-are in `doc/datasheet.md`.
+signoff/gustel_qarray.toml` in the same CI run, on the array's reduced extracted netlist alone.
+Every macro figure is the same as in the CI run of commit 6fb2b19, apart from model_bw at
+typical (0.19043% against 0.19046%), because one Q array conductance that the fit reads at six
+digits now rounds the other way. Per-corner values are in `doc/datasheet.md`.
 
 | Row | Limit | Typical | Worst case | Source | Status |
 |---|---|---|---|---|---|
@@ -46,27 +48,57 @@ are in `doc/datasheet.md`.
 | rejection | at least 14 dB | 16.2 dB | 15.9 dB (fast_hot) | extracted array | met |
 | vg_loop_pm | at least 45 degrees, settled and at wake-up | 91.4 and 82.5 degrees | 63.5 degrees (slow_cold, wake-up) | schematic | met |
 | model_bw | at most 10% | 0.19% | 0.24% (fast_hot) | model against extracted array | met |
-| step (Q array) | at most 89 uS at every corner, 8 samples each | | 82.4 uS (slow_cold) | extracted | met |
-| step_min (Q array, project row) | at least 15 uS | | 24.8 uS (fast_hot) | extracted | met |
+| step (Q array) | at most 89 uS at every corner, 8 samples each | | 80.3 uS (slow_cold, sample 1) | extracted | met |
+| step_min (Q array, project row) | at least 15 uS | | 24.8 uS (fast_hot, sample 2) | extracted | met |
 | noise_figure (stretch) | at most 15 dB at typical | 11.2 dB (estimate from .noise, 290 K source) | | extracted array | met |
 | p1db (stretch) | at least -30 dBm | -30.3 dBm | -31.2 dBm (fast_cold), met only at fast_hot (-29.9 dBm) | model | not met at four corners (listed in signoff/pending) |
 
 The planted faults were caught in the same run: buffer_header_ungated by pd_current (4.71 uA at
 fast_hot), qarray_bits_swapped by model_bw (46.5% at typical and 40.6% at slow_cold), and
 qarray_tail_open by the Q array's LVS. The Q array figures are from its own bench in the same CI
-run, at 5 corners and 8 samples each: steps between adjacent codes lie between 24.8 and 82.4 uS,
-and the LSB is 51 to 65 uS. The crossing runs (doc/crossings.md), the drift run (doc/drift.md)
-and the model's transistor check (`make model-check`, doc/datasheet.md) are outside CI and name
-their own runs.
+run, at 5 corners and 8 samples each: steps between adjacent codes lie between 24.8 and 80.3 uS,
+and the LSB is 51 to 65 uS. These samples are new draws, because the reduced netlist has neither
+the dummies nor the separate fingers of Magic's netlist that the earlier runs simulated. The
+crossing runs (doc/crossings.md), the drift run (doc/drift.md) and the model's transistor check
+(`make model-check`, doc/datasheet.md) are outside CI and name their own runs.
 
-CI took 64.4 minutes on this machine's 8 cores, over the specification's 30-minute aim, and
-406 CPU-minutes of user time in all. Most of it is the macro's 13 trim runs, nine ring-down
-runs (a trim and three transients at an 8 ps step each), five wake-up runs and ten model runs
-(five corners and the fault's five reruns), with the Q array's 45 runs beside them. The
-Makefile gives the Q array's configuration two cores and the macro's seven. Run alone at
-typical (`signoff sim signoff/gustel.toml BENCH --corner typical --samples 0`, 2026-12-21), a
-trim took 2.6 minutes, a ring-down 11.5 and a wake-up 8.2 on the circuits of commit 4a2c00e,
-and a model run 4.7 on those of commit 6fb2b19. CI time has not been cut yet.
+## Sign-off time
+
+CI runs the two configurations side by side, the macro's on every core and the Q array's on one
+(Makefile). The clean-clone run of commit 2b10ed0 took 24.3 minutes on this machine's 8 cores
+and 169 CPU-minutes of user time in all, against the specification's 30-minute aim and a
+budget of about 200 CPU-minutes. The run before this work (commit 6fb2b19) took 64.4 minutes
+and 406 CPU-minutes.
+
+The table gives each bench's runs per CI and the time of one run at typical before this work
+(commit 55a6701) and after it (the code of commit 2b10ed0), from `signoff sim CONFIG BENCH
+--corner typical --samples 0` on 2026-12-21. The trim was run alone. The ring-down, wake-up and
+model runs were run as before-and-after pairs at the same time, with up to seven ngspice
+processes on the machine, and each Q array run beside a run of the older set-up on Magic's
+netlist. Where a run uses two processes, its CPU time is given too. Inside CI, with
+every core loaded, a trim took 0.8 to 1.7 minutes, a ring-down 6.6 to 12, a wake-up 6.3 to 7.1
+and a model run 1.6 to 2.4.
+
+| Bench | Configuration | Runs per CI | Minutes a run, before | Minutes a run, after |
+|---|---|---|---|---|
+| trim | gustel | 13: 5 corners, 8 samples at typical | 2.3 | 0.9 |
+| ringdown | gustel | 9: 5 corners, 4 samples at typical | 9.4 | 5.5, and 8.5 of CPU in two processes |
+| wakeup | gustel | 5 corners | 5.9 | 5.3 |
+| powerdown | gustel | 2: fast_hot, and again under buffer_header_ungated | 0.2 | 0.2 (unchanged) |
+| vgloop | gustel | 5 corners | 0.04 | 0.04 (unchanged) |
+| model | gustel | 10: 5 corners, and again under qarray_bits_swapped | 3.4, and 3.6 of CPU | 1.6, and 2.2 of CPU in two processes |
+| qarray | gustel_qarray | 40: 8 samples at each of 5 corners | 0.6 at typical, 1.5 at slow_cold | 0.2 at typical, 0.3 at slow_cold |
+
+The trim is the start of every trim, ring-down, wake-up and model run. It keeps one ngspice in
+pipe mode for the whole bench run, so the kit and the netlist load once, and it runs the lp-ln
+sign test only where the search reads it, which is 11 of 43 analyses at typical. The macro's
+operating points failed direct Newton at every trim point we looked at and ended in dynamic gmin
+stepping, so the points now start there (`noopiter`). Seeding the operating points from the run's first solution did
+not pay, because the bank's and the Q array's nodes follow the code bits (doc/failures.rst).
+The ring-down's three transients keep the 8 ps and 6 ps trapezoidal steps that
+tests/test_rlc.py holds, and the floor run now runs beside the pulse and quiet runs. The
+wake-up's single 305 ns transient at 8 ps cannot be split, and it is now the longest single
+ngspice process.
 
 ## Q array layout
 
@@ -88,8 +120,10 @@ The macro benches simulate the extracted array. Magic's netlist of it holds 561 
 that made a macro transient twice as slow as on the schematic. `make pex` takes the netlist that
 `signoff extract` writes, drops the transistors whose terminals are all one net, merges
 parallel fingers into `m` and keeps every capacitor (gustel/netlist.py, tested in
-tests/test_netlist.py). signoff/gustel.toml names the result as the array's extracted netlist,
-and signoff matches it to the schematic before it simulates it. Runs outside signoff (`make`,
+tests/test_netlist.py). Both configurations name the result as the array's extracted netlist,
+and signoff matches it to the schematic and checks its capacitance against Magic's before it
+simulates it. DRC and LVS still run on the drawn GDS. The Q array's layout fault deletes the
+clean netlist in its copy, so no check there can pass on it. Runs outside signoff (`make`,
 `make crossings`, `make drift`, `make plots`) take the same netlist through `GUSTEL_QARRAY`.
 
 ## Commands

@@ -53,7 +53,9 @@ Each corner trims its own codes. Corners are typical (tt, 1.20 V, 27 C), slow_co
 85 C), with the kit's worst-case resistors and capacitors at the slow corners and best-case at
 the fast ones. The table comes from the CI run of `signoff run signoff/gustel.toml` on a clean
 clone of commit 6fb2b19 (2026-12-21, extracted array). The trimmed codes and the AC figures are
-the same as in the CI run of commit 68fa2d8, before the vg_in loop was compensated.
+the same as in the CI run of commit 68fa2d8, before the vg_in loop was compensated. The CI run
+of commit 2b10ed0 (2026-12-21), after the sign-off time was cut, gave the same figures at the
+precision shown in this table and in every table below that names the CI run of commit 6fb2b19.
 
 | Figure | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
