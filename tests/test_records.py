@@ -306,14 +306,15 @@ def test_measure_all_on_tanh_filter():
     assert figures["desense_p40_dbm"] < figures["desense_p200_dbm"]
 
 
-def test_measure_all_stops_on_a_broken_run():
+@pytest.mark.parametrize("workers", [1, 2])
+def test_measure_all_stops_on_a_broken_run(workers):
     def run(tones, stop):
         times, values = synthetic(tanh(2.0, 0.02))(tones, stop)
         if len(tones) > 1:
             values[-1] = np.inf
         return times, values
     with pytest.raises(MeasurementError, match="finite"):
-        records.measure_all(run, 2440e6)
+        records.measure_all(run, 2440e6, workers=workers)
 
 
 def test_measure_all_reports_a_failed_record():
@@ -333,13 +334,3 @@ def test_measure_all_on_two_workers_matches_one():
     figures = records.measure_all(limiter, 2437.3e6, alone)
     assert records.measure_all(limiter, 2437.3e6, shared, workers=2) == figures
     assert list(shared.items()) == list(alone.items()) and alone
-
-
-def test_measure_all_on_two_workers_stops_on_a_broken_run():
-    def run(tones, stop):
-        times, values = synthetic(tanh(2.0, 0.02))(tones, stop)
-        if len(tones) > 1:
-            values[-1] = np.inf
-        return times, values
-    with pytest.raises(MeasurementError, match="finite"):
-        records.measure_all(run, 2440e6, workers=2)
