@@ -7,8 +7,10 @@ transient, so the reduction
   junction and overlap capacitances all sit between that net and itself;
 - merges MOS that share model, w, l, gate, bulk and the drain/source pair (in either order) into
   one instance with m equal to their count and the mean of their junction areas and perimeters,
-  so the total junction area on each net is unchanged; the kit scales mismatch by m*w*l, so the
-  merged instance draws the mismatch of its fingers taken together.
+  so the total junction area on each net is unchanged. The kit scales the threshold and mobility
+  mismatch by 1/sqrt(m*w*l), so the merged instance draws those of its fingers taken together.
+  Its width and length draws are absolute and are taken once for all the fingers, which gives a
+  merged group a little more width and length spread than separate fingers would have.
 Every capacitor, resistor and other line is kept as Magic wrote it.
 
     python3 -m gustel.netlist build/extracted/gustel_qarray.spice build/pex/gustel_qarray.spice
