@@ -67,8 +67,10 @@ crossing runs (doc/crossings.md), the drift run (doc/drift.md) and the model's t
 CI runs the two configurations side by side, the macro's on every core and the Q array's on one
 (Makefile). The clean-clone run of commit 2b10ed0 took 24.3 minutes on this machine's 8 cores
 and 169 CPU-minutes of user time in all, against the specification's 30-minute aim and a
-budget of about 200 CPU-minutes. The run before this work (commit 6fb2b19) took 64.4 minutes
-and 406 CPU-minutes.
+budget of about 200 CPU-minutes. The clean-clone run of commit aefdfde, whose only changes
+after 2b10ed0 are a unit test, comments and documents, took 22.5 minutes and 157 CPU-minutes and
+gave every figure again. The run before this work (commit 6fb2b19) took 64.4 minutes and
+406 CPU-minutes.
 
 The table gives each bench's runs per CI and the time of one run at typical before this work
 (commit 55a6701) and after it (the code of commit 2b10ed0), from `signoff sim CONFIG BENCH
