@@ -25,8 +25,9 @@ unit: setup
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each with its own share of the cores. The Q array's 45
-# runs take about 11 CPU-minutes and get one core. The macro's runs get every core, because on a
-# 2-core machine one core would leave their 150 or so CPU-minutes past CI's limit.
+# runs took about 11 CPU-minutes in the CI run of commit 2b10ed0 and get one core. The macro's
+# runs get every core, because on a 2-core machine one core would leave their 150 or so
+# CPU-minutes past CI's limit.
 # Each log is printed whole once both have ended.
 CORES := $(shell nproc)
 QARRAY_CORES := 1

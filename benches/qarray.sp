@@ -18,8 +18,8 @@ vpd pd 0 0
 xdut lp ln qc5 qc4 qc3 qc2 qc1 qc0 bn_q pd vdd 0 gustel_qarray
 
 * Operating points skip the plain Newton start and go straight to gmin stepping.
-* The plain start fails for every code at slow_cold and for 24 to 37 of the 64 at
-* typical, slow_hot and fast_cold, and each failure costs 100 iterations.
+* The plain start failed for every code at slow_cold and for 4 to 37 of the 64 at the
+* other corners, and each failure costs 100 iterations.
 .options noopiter
 
 .control

@@ -77,8 +77,8 @@ The table gives each bench's runs per CI and the time of one run at typical befo
 --corner typical --samples 0` on 2026-12-21. The trim was run alone. The ring-down, wake-up and
 model runs were run as before-and-after pairs at the same time, with up to seven ngspice
 processes on the machine, and each Q array run beside a run of the older set-up on Magic's
-netlist. Where a run uses two processes, its CPU time is given too. Inside CI, with
-every core loaded, a trim took 0.8 to 1.7 minutes, a ring-down 6.6 to 12, a wake-up 6.3 to 7.1
+netlist. Where a run uses two processes, its CPU time is given too. Inside the CI run of
+2b10ed0, with every core loaded, a trim took 0.8 to 1.7 minutes, a ring-down 6.6 to 12, a wake-up 6.3 to 7.1
 and a model run 1.6 to 2.4.
 
 | Bench | Configuration | Runs per CI | Minutes a run, before | Minutes a run, after |
@@ -93,7 +93,7 @@ and a model run 1.6 to 2.4.
 
 The trim is the start of every trim, ring-down, wake-up and model run. It keeps one ngspice in
 pipe mode for the whole bench run, so the kit and the netlist load once, and it runs the lp-ln
-sign test only where the search reads it, which is 11 of 43 analyses at typical. The macro's
+sign test only where the search reads it, which is 11 of 43 analyses at typical (signoff sim, 2026-12-21). The macro's
 operating points failed direct Newton at every trim point we looked at and ended in dynamic gmin
 stepping, so the points now start there (`noopiter`). Seeding the operating points from the run's first solution did
 not pay, because the bank's and the Q array's nodes follow the code bits (doc/failures.rst).
