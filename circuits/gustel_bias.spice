@@ -80,7 +80,7 @@ xvgsw vgtop pd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u
 * one 5u finger, 20 uA
 xvgmirror vgmid pg vgtop vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 xvgcas vgtarget pc vgmid vdd sg13_lv_pmos w=5u l=0.3u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-* 15 uA in 1.5u, the density of the 40u input device at 0.4 mA
+* 15 uA in 1.5u, the density of the 30u input device at 0.3 mA
 xvgreplica vgtarget vgtarget vgsource vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 * 66.8 squares, 18 k, trimmed for the same vgtarget as a 3u replica at 30 uA
 xvgres vgsource vss vss rppd w=0.5u l=33.4u b=0

@@ -16,21 +16,22 @@ xbiasp vg_in gatep vss rppd w=0.5u l=9.6u b=0
 xbiasn vg_in gaten vss rppd w=0.5u l=9.6u b=0
 
 * input pair
-* 40u at 0.4 mA gives about 5.4 mS, 4.4 mS is the floor
-xpairp casp gatep common vss sg13_lv_nmos w=40u l=0.13u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
-xpairn casn gaten common vss sg13_lv_nmos w=40u l=0.13u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+* 30u at 0.3 mA, about 4.1 mS. Less gm than the 5.4 mS at 40u puts less swing on the
+* tank for the same input, which moves the in-band P1dB up by the gain given up.
+xpairp casp gatep common vss sg13_lv_nmos w=30u l=0.13u ng=3 ad=7.2p as=7.2p pd=41.44u ps=41.44u
+xpairn casn gaten common vss sg13_lv_nmos w=30u l=0.13u ng=3 ad=7.2p as=7.2p pd=41.44u ps=41.44u
 
 * cascodes, gate on vdd
-* wide for low Vgs so the pair keeps its saturation margin at 1.08 V, shared
-* drains keep the lp/ln junction small
-xcascp ln vdd casp vss sg13_lv_nmos w=40u l=0.13u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
-xcascn lp vdd casn vss sg13_lv_nmos w=40u l=0.13u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+* wide for low Vgs so the pair keeps its saturation margin at 1.08 V. Fingers
+* narrower than 10 um raise Vgs through the narrow-width effect.
+xcascp ln vdd casp vss sg13_lv_nmos w=30u l=0.13u ng=3 ad=7.2p as=7.2p pd=41.44u ps=41.44u
+xcascn lp vdd casn vss sg13_lv_nmos w=30u l=0.13u ng=3 ad=7.2p as=7.2p pd=41.44u ps=41.44u
 
 * enable switch and tail
-* in the drain side so it does not degenerate the tail, 13 mV at 0.8 mA
-xenable common pdb taildrain vss sg13_lv_nmos w=60u l=0.13u ng=6 ad=11.4p as=14.4p pd=62.28u ps=82.88u
-* 10 uA/um line, 8 % over 80u because the drain sits near 0.28 V
-xtail taildrain bn_gm vss vss sg13_lv_nmos w=88u l=0.5u ng=8 ad=16.72p as=20.02p pd=91.04u ps=113.64u
+* in the drain side so it does not degenerate the tail, about 15 mV at 0.6 mA
+xenable common pdb taildrain vss sg13_lv_nmos w=40u l=0.13u ng=4 ad=7.6p as=10.6p pd=41.52u ps=62.12u
+* 10 uA/um line, 8 % over 60u because the drain sits near 0.28 V
+xtail taildrain bn_gm vss vss sg13_lv_nmos w=66u l=0.5u ng=6 ad=12.54p as=15.84p pd=68.28u ps=90.88u
 
 * wake-up gate bypass
 * For about 25 ns after pd falls, transmission gates short the 5 k resistors so
