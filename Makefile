@@ -79,10 +79,16 @@ crossings: setup pex
 drift: setup pex
 	$(PYTHON) benches/drift.py
 
-# the drawn Q array (build/gds/gustel_qarray.gds) and its picture in doc/
+# the drawn Q array and its picture in doc/
 .PHONY: layout layout-png
+QARRAY_GDS := build/gds/gustel_qarray.gds
 KLAYOUT_RUN = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r
-layout:
+layout: $(QARRAY_GDS)
+
+# Both recipes delete their old file first, so a failed drawing or extraction leaves nothing
+# stale for the next step or a bench to take.
+$(QARRAY_GDS): layout/qarray.py
+	rm -f $@
 	$(KLAYOUT_RUN) layout/qarray.py
 
 layout-png: layout
@@ -90,9 +96,15 @@ layout-png: layout
 
 # the extracted Q array that every bench simulates: Magic's netlist from signoff extract, with
 # shorted dummies dropped and fingers merged (gustel/netlist.py)
-# The Q array's configuration names this file as its own netlist, and signoff extract refuses
-# to run while it is missing, so the extraction clears that name.
+# signoff extract matches the layout to the schematic under the Q array's configuration, so
+# those files count as inputs too. The configuration names this file as its own netlist, and
+# signoff extract refuses to run while it is missing, so the extraction clears that name.
 .PHONY: pex
-pex: layout
+QARRAY_PEX := build/pex/gustel_qarray.spice
+pex: $(QARRAY_PEX)
+
+$(QARRAY_PEX): $(QARRAY_GDS) circuits/gustel_qarray.spice signoff/gustel_qarray.toml \
+               signoff/gustel_qarray.limits.toml gustel/netlist.py gustel/__init__.py
+	rm -f $@
 	signoff extract -D qarray_netlist= signoff/gustel_qarray.toml gustel_qarray
-	$(PYTHON) -m gustel.netlist build/extracted/gustel_qarray.spice build/pex/gustel_qarray.spice
+	$(PYTHON) -m gustel.netlist build/extracted/gustel_qarray.spice $@

@@ -141,8 +141,8 @@ Two commands set up and run everything on a fresh machine:
 
 | Target | What it does |
 |---|---|
-| `make layout` | Draws the Q array into `build/gds/gustel_qarray.gds` (`layout/qarray.py`) |
-| `make pex` | Writes the reduced extracted Q array, `build/pex/gustel_qarray.spice` (`signoff extract`, then `gustel/netlist.py`) |
+| `make layout` | Draws the Q array into `build/gds/gustel_qarray.gds` (`layout/qarray.py`) when the script is newer than the GDS |
+| `make pex` | Writes the reduced extracted Q array, `build/pex/gustel_qarray.spice` (`signoff extract`, then `gustel/netlist.py`), when the GDS, the array's schematic, its configuration or the reduction script is newer |
 | `make layout-png` | Renders `doc/qarray_layout.png` from that GDS (`layout/render.py`) |
 | `make blocks CORNER=...` | Runs each block's own self-check deck at one corner |
 | `make crossings` | Block decks and the trim at the crossing corners of `benches/crossings.toml` (doc/crossings.md) |
