@@ -8,6 +8,7 @@ import re
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -598,35 +599,60 @@ def check_transient(model, centre):
     return abs(20 * math.log10(tone) - 20 * math.log10(ac["mag(source)"][0]))
 
 
-def main():
-    if not OSDI.exists():
-        raise spice.SimulationError(f"{OSDI} is missing: build it with make model")
-    macro = Macro()
+@dataclass
+class ModelFit:
+    """The transistors' figures at the trimmed codes, the model fitted there, its AC passband and
+    its transient's gain error against AC (dB)."""
+    model: FittedModel
+    fitter: Fitter
+    transistors: dict
+    response: dict
+    centre: float
+    bandwidth: float
+    tran_error: float
+
+    @property
+    def bandwidth_error_pct(self):
+        reference = self.transistors["bandwidth"]
+        return abs(self.bandwidth - reference) / reference * 100
+
+
+def fit_model(macro):
+    """Trim, fit and load the model at the trimmed codes. Each caller judges tran_error itself.
+    The trim's ngspice session is closed before the fit starts its own runs."""
     _, result = macro.trim()
     fc, qc = result.fc, result.qc
     transistors = macro.figures_at(fc, qc)
     macro.close()
 
     fitter = Fitter(macro, fc, qc, transistors["centre"], transistors["bandwidth"])
-    params = fitter.run()
-    model = FittedModel(macro.session, params, fc, qc)
+    model = FittedModel(macro.session, fitter.run(), fc, qc)
 
     response = model.ac()
     centre, bandwidth, _ = measure.passband(response["frequency"], response["mag(pins)"])
-    error = abs(bandwidth - transistors["bandwidth"]) / transistors["bandwidth"] * 100
-    gain = measure.gain_at(response["frequency"], response["mag(source)"], centre)
-    tran_error = check_transient(model, centre)
+    return ModelFit(model, fitter, transistors, response, centre, bandwidth, check_transient(model, centre))
+
+
+def main():
+    if not OSDI.exists():
+        raise spice.SimulationError(f"{OSDI} is missing: build it with make model")
+    macro = Macro()
+    fitted = fit_model(macro)
+    model, transistors, centre = fitted.model, fitted.transistors, fitted.centre
+    fc, qc = model.fc, model.qc
+    gain = measure.gain_at(fitted.response["frequency"], fitted.response["mag(source)"], centre)
+    tran_error = fitted.tran_error
 
     print_figures({
-        "bw_error_pct": error,
+        "bw_error_pct": fitted.bandwidth_error_pct,
         "model_center_mhz": centre / 1e6,
-        "model_bw_mhz": bandwidth / 1e6,
+        "model_bw_mhz": fitted.bandwidth / 1e6,
         "transistor_bw_mhz": transistors["bandwidth"] / 1e6,
         "model_source_gain_db": gain,
         "transistor_source_gain_db": transistors["source_gain_db"],
         "model_tran_ac_error_db": tran_error,
-        **params,
-        **fitter.figures,
+        **model.params,
+        **fitted.fitter.figures,
         **macro.context(fc, qc, transistors["centre"]),
     })
     print(f"note: model parameters in {model.card}")

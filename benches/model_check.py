@@ -10,7 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.model import CHECK_LIMIT_DB, FittedModel, Fitter, check_transient  # noqa: E402
+from benches.model import CHECK_LIMIT_DB, fit_model  # noqa: E402
 from gustel import measure, records, spice  # noqa: E402
 from gustel.macro import Macro, print_figures  # noqa: E402
 
@@ -62,27 +62,19 @@ class TransistorRun:
 
 def fitted_model(macro):
     """The trim and the model bench's fit, with the fit's own checks; the model and its figures."""
-    _, result = macro.trim()
-    fc, qc = result.fc, result.qc
-    transistors = macro.figures_at(fc, qc)
-    fitter = Fitter(macro, fc, qc, transistors["centre"], transistors["bandwidth"])
-    model = FittedModel(macro.session, fitter.run(), fc, qc)
-
-    response = model.ac()
-    centre, bandwidth, _ = measure.passband(response["frequency"], response["mag(pins)"])
-    tran_error = check_transient(model, centre)
-    if tran_error > CHECK_LIMIT_DB:
-        raise measure.MeasurementError(f"model transient and AC gains differ by {tran_error:.3f} dB, "
+    fitted = fit_model(macro)
+    if fitted.tran_error > CHECK_LIMIT_DB:
+        raise measure.MeasurementError(f"model transient and AC gains differ by {fitted.tran_error:.3f} dB, "
                                        f"over {CHECK_LIMIT_DB} dB, so its records are not taken")
     figures = {
-        "bw_error_pct": abs(bandwidth - transistors["bandwidth"]) / transistors["bandwidth"] * 100,
-        "model_center_mhz": centre / 1e6,
-        "model_bw_mhz": bandwidth / 1e6,
-        "transistor_center_mhz": transistors["centre"] / 1e6,
-        "transistor_bw_mhz": transistors["bandwidth"] / 1e6,
-        "model_tran_ac_error_db": tran_error,
+        "bw_error_pct": fitted.bandwidth_error_pct,
+        "model_center_mhz": fitted.centre / 1e6,
+        "model_bw_mhz": fitted.bandwidth / 1e6,
+        "transistor_center_mhz": fitted.transistors["centre"] / 1e6,
+        "transistor_bw_mhz": fitted.transistors["bandwidth"] / 1e6,
+        "model_tran_ac_error_db": fitted.tran_error,
     }
-    return model, transistors["centre"], figures
+    return fitted.model, fitted.transistors["centre"], figures
 
 
 def model_records(model):

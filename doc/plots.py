@@ -25,7 +25,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.model import CHECK_LIMIT_DB, FittedModel, Fitter, check_transient  # noqa: E402
+from benches.model import CHECK_LIMIT_DB, fit_model  # noqa: E402
 from gustel import measure, records, spice  # noqa: E402
 from gustel.macro import TONE_DBM, Macro  # noqa: E402
 from model.fit import FitError  # noqa: E402
@@ -237,21 +237,14 @@ def drift(folder):
 
 def fitted_model(macro):
     """The model fitted at the trimmed codes, refused as the model bench refuses it."""
-    _, result = macro.trim()
-    transistors = macro.figures_at(result.fc, result.qc)
-    fitter = Fitter(macro, result.fc, result.qc, transistors["centre"], transistors["bandwidth"])
     try:
-        model = FittedModel(macro.session, fitter.run(), result.fc, result.qc)
+        fitted = fit_model(macro)
     except FitError as error:
         raise PlotError(f"model fit failed: {error}") from error
-
-    response = model.ac()
-    centre, _, _ = measure.passband(response["frequency"], response["mag(pins)"])
-    error = check_transient(model, centre)
-    if error > CHECK_LIMIT_DB:
-        raise PlotError(f"model transient and AC gains differ by {error:.3f} dB, over {CHECK_LIMIT_DB} dB, "
-                        f"so the model bench would take no records from it")
-    return model
+    if fitted.tran_error > CHECK_LIMIT_DB:
+        raise PlotError(f"model transient and AC gains differ by {fitted.tran_error:.3f} dB, "
+                        f"over {CHECK_LIMIT_DB} dB, so the model bench would take no records from it")
+    return fitted.model
 
 
 def centre_tone(run, tones):
