@@ -54,7 +54,8 @@ build/gustel.osdi: model/gustel.va
 	@mkdir -p build
 	openvaf $< -o $@
 
-# the model's P1dB and one 200 MHz desensitisation level on the transistors at typical, outside CI
+# the model's P1dB, one 200 MHz desensitisation level and one 40 MHz two-tone pair on the
+# transistors at typical, outside CI
 model-check: setup pex model
 	$(PYTHON) benches/model_check.py
 

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Model check at typical: the transistor macro at the model's P1dB and 200 MHz desensitisation levels."""
+"""Model check at typical: the transistor macro at the model's P1dB, 200 MHz desensitisation and
+40 MHz two-tone levels."""
 
 import itertools
 import math
@@ -18,6 +19,10 @@ CORNER = "typical"
 FOLDER = spice.ROOT / "build" / "model_check"
 OFFSETS = (-200e6, 200e6)
 TOLERANCE_DB = 0.5
+
+# tones at 2480 and 2520 MHz put their third-order product on 2440 MHz
+SPACING = 40e6
+SMALL_SIGNAL_DBM = records.P1DB_RANGE[0] - records.REFERENCE_BELOW_DB
 
 
 class TransistorRun:
@@ -98,8 +103,9 @@ def model_records(model):
 
 
 def conditions(compression, offset, interferer):
-    """Level (dBm) of the 2440 MHz tone and the other tones of each run."""
+    """Level (dBm) of the 2440 MHz tone and the other tones of each run, the small-signal run first."""
     return {
+        "small": (SMALL_SIGNAL_DBM, []),
         "compressed": (compression, []),
         "reference": (compression - records.REFERENCE_BELOW_DB, []),
         "quiet": (records.DESENSE_TONE_DBM, []),
@@ -107,11 +113,37 @@ def conditions(compression, offset, interferer):
     }
 
 
-def gains_db(run, runs, workers=1):
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        pending = {name: pool.submit(records.centre_gain, run, level, tones)
-                   for name, (level, tones) in runs.items()}
-        return {name: 20 * math.log10(future.result()) for name, future in pending.items()}
+def two_tone(run, small, upper):
+    """IIP3 (dBm) and slope at SPACING as the model bench takes them, the product referred through
+    the small-signal gain; None and None with the reason where records.iip3 gives no figure."""
+    try:
+        return records.iip3(run, SPACING, small.result(), upper), None
+    except records.RecordError as error:
+        return (None, None), str(error)
+
+
+def measure_runs(run, runs, upper, workers=1):
+    """Gain (dB) of each run, then the two-tone intercept, slope and reason.
+
+    The intercept's three runs follow one another and wait on the small-signal run, so they are
+    queued behind it and one other run, and the second process takes the other runs meanwhile.
+    """
+    names = list(runs)
+    pool = ThreadPoolExecutor(max_workers=workers)
+
+    def submit(name):
+        level, tones = runs[name]
+        return pool.submit(records.centre_gain, run, level, tones)
+
+    # a failed run drops the queued ones instead of waiting for them
+    try:
+        pending = {name: submit(name) for name in names[:2]}
+        intercept = pool.submit(two_tone, run, pending["small"], upper)
+        pending.update({name: submit(name) for name in names[2:]})
+        gains = {name: 20 * math.log10(future.result()) for name, future in pending.items()}
+        return gains, intercept.result()
+    finally:
+        pool.shutdown(cancel_futures=True)
 
 
 def main():
@@ -128,13 +160,15 @@ def main():
     # The lower of the two levels is the side that binds the receiver, so the transistors check that one.
     offset = min(levels, key=levels.get)
     runs = conditions(compression, offset, levels[offset])
-    model_gains = gains_db(model.run, runs)
+    upper = records.iip3_upper(compression)
+    model_gains, ((model_iip3, model_slope), model_reason) = measure_runs(model.run, runs, upper)
 
     # transistor transients, two ngspice processes at a time
     tran_start = time.monotonic()
-    gains = gains_db(TransistorRun(macro, fc, qc), runs, workers=2)
+    gains, ((iip3, slope), reason) = measure_runs(TransistorRun(macro, fc, qc), runs, upper, workers=2)
     tran_minutes = (time.monotonic() - tran_start) / 60
 
+    tag = records.tag(SPACING)
     transistor_compression = gains["reference"] - gains["compressed"]
     transistor_drop = gains["quiet"] - gains["interfered"]
     print_figures({
@@ -152,6 +186,14 @@ def main():
         "model_quiet_gain_db": model_gains["quiet"],
         "transistor_desense_drop_db": transistor_drop,
         "model_desense_drop_db": model_gains["quiet"] - model_gains["interfered"],
+        "two_tone_lower_dbm": upper - records.LEVEL_SPAN_DB,
+        "two_tone_upper_dbm": upper,
+        "transistor_small_signal_gain_db": gains["small"],
+        "model_small_signal_gain_db": model_gains["small"],
+        f"transistor_iip3_{tag}_dbm": iip3,
+        f"model_iip3_{tag}_dbm": model_iip3,
+        f"transistor_iip3_{tag}_slope": slope,
+        f"model_iip3_{tag}_slope": model_slope,
         **fit_figures,
         **macro.context(fc, qc, centre),
         "transistor_tran_minutes": tran_minutes,
@@ -159,6 +201,11 @@ def main():
     })
     print(f"note: corner {session.corner}, Q array netlist {qarray}")
     print(f"note: transistor decks in {FOLDER / 'transistor'}, model parameters in {model.card}")
+
+    # The model bench prints no intercept where the slope or the floor fails, and goes on.
+    for who, why in (("model", model_reason), ("transistors", reason)):
+        if why:
+            print(f"note: the {who} gave no IIP3 at {SPACING / 1e6:g} MHz spacing: {why}")
 
     # a disagreement is reported, not judged
     for name, value in (("compression at the model's P1dB", transistor_compression),

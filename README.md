@@ -148,7 +148,7 @@ Two commands set up and run everything on a fresh machine:
 | `make crossings` | Block decks and the trim at the crossing corners of `benches/crossings.toml` (doc/crossings.md) |
 | `make drift` | Trims at 27 C and 1.20 V, holds the codes over temperature and supply (doc/drift.md) |
 | `make model` | Compiles `model/gustel.va` with OpenVAF into `build/gustel.osdi` |
-| `make model-check` | Fits the model at typical and runs the macro's transistors at the model's P1dB and 200 MHz desensitisation levels (`benches/model_check.py`, about 11 minutes) |
+| `make model-check` | Fits the model at typical and runs the macro's transistors at the model's P1dB, 200 MHz desensitisation and 40 MHz two-tone levels, then prints the compression, desensitisation drop and IIP3 of both (`benches/model_check.py`, 4.9 minutes with two ngspice processes on 2026-12-21) |
 | `make plots` | The datasheet's plots: response, wake-up envelope, drift (from the results of `make drift` in `build/drift`) and the model's compression and intermodulation |
 
 The project needs the `signoff` tool, ngspice 45, OpenVAF, KLayout with its Python module, Magic and
