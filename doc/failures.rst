@@ -180,3 +180,36 @@ Trim operating points in gmin stepping
   the whole bench run, skips the failing direct Newton attempt (noopiter), and runs the lp-ln
   sign test only where the search reads it. A trim is now 32 responses and 11 sign tests in one
   process, 38 s at typical with the same codes and figures (signoff sim, 2026-12-21).
+
+In-band P1dB short of the stretch row
+  The model's in-band input P1dB was -30.3 dBm at typical, -30.6 at slow_cold, -30.4 at
+  slow_hot, -31.2 at fast_cold and -29.9 at fast_hot (CI run of commit 6fb2b19), against the
+  -30 dBm stretch row. The Q array sets it. Its conductance is about four times the net
+  conductance of the tank, so a small compression of the array shows four times larger in the
+  gain, and the array compresses at a fixed tank swing. The input transconductance only decides
+  how much input that swing takes, so every dB of gm given up moves the input P1dB up by a dB.
+  We weighed three changes. Less gm costs gain (10.4 dB at typical against a 0 dB row) and noise
+  figure (11.2 dB against a 15 dB row) and needs no layout. More tail current per unit of
+  negative conductance in the array, or degenerated unit cells, raise the knee but cost power,
+  a redrawn array and headroom in the array's four-device stack at 1.08 V, where the pair's
+  source node is already the tightest. We took the first.
+
+  Attempt 1 scaled the input stage to 0.75 at the same current density and finger width: the
+  pair and cascodes from 40 um to 30 um, the tail from 88 um to 66 um (0.8 to 0.6 mA), and the
+  enable switch from 60 um to 40 um. The bias block's gate-target replica keeps its density, so
+  vg_in is unchanged. The differential gm fell from 2.34 to 1.78 mS (2.4 dB, gm block deck at
+  typical). Model bench at each corner (signoff sim, 2026-12-21, circuits of commit e735d5c):
+
+  ==============  =======  =========  ========  =========  ========
+  P1dB (dBm)      typical  slow_cold  slow_hot  fast_cold  fast_hot
+  ==============  =======  =========  ========  =========  ========
+  before          -30.26   -30.63     -30.44    -31.21     -29.88
+  attempt 1       -28.38   -28.48     -28.57    -27.51     -27.91
+  ==============  =======  =========  ========  =========  ========
+
+  The row is met at every corner with at least 1.4 dB to spare. The gain from the trim bench at
+  typical fell to 8.2 dB and the noise figure rose to 13.1 dB, 0.86 dB for each dB of gain. The
+  other corners move by the gm change alone except fast_cold, where the trim now lands on qc 4
+  (63.8 MHz) instead of qc 5 (56.7 MHz). A wider passband leans less on the array, so about
+  1.2 dB of the 3.7 dB gained there comes from the code step. Every trim row held at every corner
+  and on the 8 samples (trim bench, same day), and no second attempt was needed.
