@@ -230,22 +230,22 @@ the tank, so 3% of compression in the array costs 1 dB of gain, and the array's 
 0.3 V.
 
 One transistor check at typical (`benches/model_check.py`, the command of `make model-check`,
-run on 2026-12-21 on the code of the commit that added its two-tone point, extracted array,
-4.9 minutes) runs the macro at the model's own levels on the same grid and window:
+run on 2026-12-21 on the circuits of commit e735d5c, extracted array, 4.8 minutes) runs the
+macro at the model's own levels on the same grid and window:
 
 | Check | Model | Transistors |
 |---|---|---|
-| Compression of a 2440 MHz tone at -30.26 dBm (dB) | 0.99 | 0.91 |
-| Drop of a -45 dBm 2440 MHz tone with -20.88 dBm at 2640 MHz (dB) | 1.00 | 0.91 |
-| Gain from the source at -50.26 dBm (dB) | 10.24 | 10.04 |
-| IIP3, tones at 2480 and 2520 MHz, -50.26 and -40.26 dBm a tone (dBm) | -13.54 | -12.89 |
+| Compression of a 2440 MHz tone at -28.38 dBm (dB) | 0.99 | 0.94 |
+| Drop of a -45 dBm 2440 MHz tone with -20.04 dBm at 2640 MHz (dB) | 1.00 | 0.94 |
+| Gain from the source at -48.38 dBm (dB) | 8.08 | 7.94 |
+| IIP3, tones at 2480 and 2520 MHz, -48.38 and -38.38 dBm a tone (dBm) | -11.99 | -11.31 |
 | Slope of the 2440 MHz product between those levels (dB/dB) | 2.98 | 2.99 |
 
 The two-tone levels are those the model bench uses, 10 and 20 dB under the model's P1dB. Each
-product is referred to the input through its own gain at -70 dBm (10.25 dB on the model,
-10.05 dB on the transistors). The transistors compress about 0.1 dB less than the model at both
+product is referred to the input through its own gain at -70 dBm (8.09 dB on the model,
+7.95 dB on the transistors). The transistors compress about 0.06 dB less than the model at both
 one-tone points, so their own P1dB and desensitisation levels lie slightly above the model's,
-and their intercept lies 0.6 dB above the model's.
+and their intercept lies 0.7 dB above the model's.
 
 ![Compression and intermodulation at typical, model](compression_typical.png)
 
