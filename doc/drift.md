@@ -35,71 +35,79 @@ fails or a point has no measurable passband.
 
 All figures here are from the five schematic blocks with the drawn Q array's extracted netlist
 (build/pex/gustel_qarray.spice), run on 2026-12-21 with `make drift` (`python3
-benches/drift.py`, two processes at a time) on the circuits of commit 4a2c00e. An earlier run
-on the schematic array (2026-12-20, commit f93cf44) gave the same bandwidths within 1 MHz and
-temperature edges within 0.7 K; its centres lay 2 to 9 MHz higher at its own trimmed codes,
-which sit about 10 MHz apart.
+benches/drift.py`, two processes at a time) on the circuits of commit e735d5c, after the input
+stage was scaled to 0.75 for the in-band P1dB. The envelope's spread over the last 50 ns is read
+from each process's `build/drift/PROCESS/result.json` of the same run. The previous run of this
+page was on the circuits of commit 4a2c00e, before the input stage was scaled. Against it every
+process trims to the same codes, the centres lie 2.1 to 2.3 MHz higher, the bandwidths (counted
+negative where the tank oscillates) are 0.9 to 1.2 MHz lower at every point, the temperature
+edges and the onset of oscillation have moved 0.6 to 0.7 K warmer and the supply edges 9 to
+14 mV lower.
 
 ## Results
 
-Each process trims to the same Q code within one, and the trimmed codes are nine Q codes below
-the first code that oscillates at 1.20 V and 27 C.
+Each process trims to the same Q code within one. The first code that oscillates at 1.20 V and
+27 C is nine Q codes above the trimmed one at tt and ss, and eight at ff.
 
 | Process | Passives | fc | qc | Centre (MHz) | Bandwidth (MHz) |
 |---|---|---|---|---|---|
-| tt | typical | 15 | 16 | 2436.3 | 60.9 |
-| ss | wcs | 6 | 16 | 2438.1 | 60.7 |
-| ff | bcs | 26 | 15 | 2439.9 | 57.8 |
+| tt | typical | 15 | 16 | 2438.5 | 59.8 |
+| ss | wcs | 6 | 16 | 2440.2 | 59.8 |
+| ff | bcs | 26 | 15 | 2442.2 | 56.7 |
 
 ### Temperature at 1.20 V
 
 | Temperature (C) | tt centre (MHz) | tt bandwidth (MHz) | ss centre (MHz) | ss bandwidth (MHz) | ff centre (MHz) | ff bandwidth (MHz) |
 |---|---|---|---|---|---|---|
-| -20 | 2438.3 | 8.9 (oscillates) | 2440.2 | 8.9 (oscillates) | 2441.8 | 12.1 (oscillates) |
-| -10 | 2437.8 | 5.6 | 2439.7 | 5.6 | 2441.4 | 2.5 |
-| 0 | 2437.4 | 20.3 | 2439.2 | 20.3 | 2441.0 | 17.2 |
-| 10 | 2437.0 | 35.2 | 2438.8 | 35.1 | 2440.6 | 32.1 |
-| 20 | 2436.6 | 50.3 | 2438.3 | 50.2 | 2440.2 | 47.2 |
-| 27 | 2436.3 | 60.9 | 2438.1 | 60.7 | 2439.9 | 57.8 |
-| 30 | 2436.2 | 65.4 | 2437.9 | 65.3 | 2439.8 | 62.4 |
-| 40 | 2435.9 | 80.7 | 2437.5 | 80.5 | 2439.5 | 77.7 |
-| 50 | 2435.5 | 96.0 | 2437.2 | 95.8 | 2439.2 | 93.0 |
-| 60 | 2435.2 | 111.3 | 2436.8 | 111.1 | 2438.9 | 108.4 |
-| 70 | 2434.9 | 126.7 | 2436.5 | 126.4 | 2438.7 | 123.8 |
-| 80 | 2434.6 | 142.1 | 2436.1 | 141.8 | 2438.4 | 139.3 |
-| 85 | 2434.5 | 149.8 | 2435.9 | 149.4 | 2438.3 | 147.0 |
+| -20 | 2440.5 | 9.9 (oscillates) | 2442.3 | 9.8 (oscillates) | 2444.1 | 13.1 (oscillates) |
+| -10 | 2440.0 | 4.6 | 2441.8 | 4.7 | 2443.7 | 1.6 |
+| 0 | 2439.6 | 19.3 | 2441.3 | 19.4 | 2443.2 | 16.1 |
+| 10 | 2439.2 | 34.2 | 2440.9 | 34.2 | 2442.8 | 31.0 |
+| 20 | 2438.8 | 49.2 | 2440.5 | 49.2 | 2442.5 | 46.1 |
+| 27 | 2438.5 | 59.8 | 2440.2 | 59.8 | 2442.2 | 56.7 |
+| 30 | 2438.4 | 64.4 | 2440.1 | 64.3 | 2442.1 | 61.3 |
+| 40 | 2438.1 | 79.6 | 2439.7 | 79.6 | 2441.8 | 76.5 |
+| 50 | 2437.7 | 94.9 | 2439.3 | 94.8 | 2441.5 | 91.9 |
+| 60 | 2437.4 | 110.3 | 2438.9 | 110.1 | 2441.2 | 107.3 |
+| 70 | 2437.1 | 125.7 | 2438.6 | 125.4 | 2441.0 | 122.7 |
+| 80 | 2436.8 | 141.0 | 2438.2 | 140.8 | 2440.7 | 138.1 |
+| 85 | 2436.7 | 148.7 | 2438.1 | 148.4 | 2440.6 | 145.8 |
 
 Every point is stable by the sign test except -20 C. The gain at the centre rises as the
-passband narrows, from 10.4 dB at 27 C to 31.6 dB at -10 C (tt), and falls to 1.6 dB at 85 C.
-The AC width alone cannot tell the two apart. At -20 C the passband is 8.9 MHz wide (tt) and
-looks like a stable one, but the net conductance is negative.
+passband narrows, from 8.2 dB at 27 C to 31.0 dB at -10 C (tt, and 40.1 dB at ff with a 1.6 MHz
+passband), and falls to -0.7 dB at 85 C. The AC width alone cannot tell the two apart. At -20 C
+the passband is 9.9 MHz wide (tt) and looks like a stable one, but the net conductance is
+negative.
 
 ### Supply at 27 C
 
 | Supply (V) | tt centre (MHz) | tt bandwidth (MHz) | ss centre (MHz) | ss bandwidth (MHz) | ff centre (MHz) | ff bandwidth (MHz) |
 |---|---|---|---|---|---|---|
-| 1.08 | 2435.4 | 73.2 | 2436.4 | 73.3 | 2439.9 | 69.4 |
-| 1.20 | 2436.3 | 60.9 | 2438.1 | 60.7 | 2439.9 | 57.8 |
-| 1.32 | 2437.1 | 50.3 | 2439.5 | 50.0 | 2440.0 | 47.8 |
+| 1.08 | 2437.6 | 72.2 | 2438.5 | 72.4 | 2442.1 | 68.3 |
+| 1.20 | 2438.5 | 59.8 | 2440.2 | 59.8 | 2442.2 | 56.7 |
+| 1.32 | 2439.3 | 49.2 | 2441.6 | 49.0 | 2442.3 | 46.7 |
 
 ### Edges, oscillation and wake-up
 
 The edges are interpolated linearly between the points above, walking away from the trim point
 until the bandwidth leaves 50 to 70 MHz (the centre never leaves 2430 to 2450 MHz). The onset of
 oscillation is where the bandwidth, counted negative when the sign test fails, crosses zero.
+The codes to oscillation count from the held qc up to the lowest Q code that oscillates at the
+held fc and 1.20 V, so -1 means that the held code is one above it. The envelopes are those of
+the wake-up transient at -20 C.
 
-| Process | Cold edge (C) | Hot edge (C) | Low supply edge (V) | High supply edge (V) | Oscillation onset (C) | First oscillating qc at 27 C | First oscillating qc at -20 C | Envelope 40 ns after release (mV) | Envelope, last 50 ns (mV) |
+| Process | Cold edge (C) | Hot edge (C) | Low supply edge (V) | High supply edge (V) | Oscillation onset (C) | Codes to oscillation at 27 C | Codes to oscillation at -20 C | Envelope 40 ns after release (mV) | Envelope, last 50 ns (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 19.8 | 33.0 | 1.111 | beyond 1.32 | -13.8 | 25 | 15 | 1.86 | 81.8 |
-| ss | 19.9 | 33.1 | 1.112 | 1.320 | -13.8 | 25 | 15 | 1.83 | 80.6 |
-| ff | 21.9 | 35.0 | beyond 1.08 | 1.294 | -11.7 | 24 | 14 | 2.30 | 98.3 |
+| tt | 20.5 | 33.7 | 1.101 | 1.311 | -13.2 | 9 | -1 | 1.98 | 86.4 |
+| ss | 20.5 | 33.7 | 1.103 | 1.309 | -13.2 | 9 | -1 | 1.94 | 84.7 |
+| ff | 22.6 | 35.7 | beyond 1.08 | 1.280 | -11.1 | 8 | -1 | 2.46 | 103 |
 
 The wake-up transient at -20 C confirms the sign test. The kick leaves about 2 mV at the output,
-and instead of ringing down it grows into a limit cycle of 81 to 98 mV that holds steady (its
+and instead of ringing down it grows into a limit cycle of 85 to 103 mV that holds steady (its
 envelope varies by under 0.1% over the last 50 ns). A held trim from 27 C therefore oscillates
 after wake-up at -20 C in every process.
 
-The centre hardly moves. Over the whole range it stays within 2 MHz of its trimmed value, so
+The centre hardly moves. Over the whole range it stays within 2.1 MHz of its trimmed value, so
 the frequency code never needs a retrim for drift. The bandwidth moves by about 1.5 MHz/K and
 by about -0.095 MHz/mV of supply, and it is the bandwidth that sets every limit below. The three
 processes behave almost alike, because the tail currents come from the external reference and
@@ -107,31 +115,36 @@ the coil's loss does not depend on the MOS corner.
 
 ## Rule for the receiver
 
-A trim that lands near 60 MHz at 1.20 V holds the specification's 50 to 70 MHz window for 6 to
-8 K of cooling or warming (-7.2 and +6.0 K at tt, -7.1 and +6.1 K at ss, -5.1 and +8.0 K at ff
-from its 57.8 MHz trim), for about 90 mV of supply drop (-89 mV at tt, -88 mV at ss) and for
-over 90 mV of supply rise (+94 mV at ff, more than +120 mV at tt). Temperature and supply were
-only moved one at a time, so a receiver should assume that their effects add. For example, a trim at 27 C and
-1.20 V that has since cooled by 4 K and lost 50 mV of supply is still about 60 - 6 + 5 = 59 MHz
-wide. A trim that landed away from 60 MHz has less room on one side, by 0.66 K per MHz.
+A trim that lands near 60 MHz at 1.20 V holds the specification's 50 to 70 MHz window for about
+6.5 K of cooling or warming (-6.5 and +6.7 K at tt and ss from their 59.8 MHz trims), for about
+100 mV of supply drop (-99 mV at tt, -97 mV at ss) and for about 110 mV of supply rise
+(+111 mV at tt, +109 mV at ss). The ff trim landed at 56.7 MHz, nearer the lower bound, and
+holds for 4.4 K of cooling, 8.7 K of warming, more than 120 mV of supply drop and 80 mV of
+supply rise. Temperature and supply were only moved one at a time, so a receiver should assume
+that their effects add. For example, a trim at 27 C and 1.20 V that has since cooled by 4 K and
+lost 50 mV of supply is still about 60 - 6 + 5 = 59 MHz wide. A trim that landed away from
+60 MHz has less room on one side, by 0.66 K or about 10 mV per MHz.
 
-The filter oscillates once the die has cooled about 40 K below its trim temperature (onset at
--11.7 to -13.8 C after a trim at 27 C). At the trim point the first oscillating Q code is nine
-codes above the trimmed one, and cooling uses up about one code of that margin every 4.7 K. At
--20 C the held code is already one code above the first oscillating code.
+The filter oscillates once the die has cooled 38 to 40 K below its trim temperature (onset at
+-11.1 to -13.2 C after a trim at 27 C). At the trim point the first oscillating Q code is nine
+codes above the trimmed one (eight at ff), and cooling uses up that margin at about one code
+every 4.5 K (nine codes over the 40.2 K down to the onset at tt and ss, eight over 38.1 K at ff,
+which is one every 4.8 K). At -20 C the held code is already one code above the first
+oscillating code.
 
 For the receiver this gives three rules:
 
-- Retrim the Q code whenever the temperature has moved 5 K or the supply 80 mV since the last
-  trim. The frequency code needs no retrim for drift, because the centre moves at most 2 MHz
-  over the whole range.
+- Retrim the Q code whenever the temperature has moved 4 K or the supply 70 mV since the last
+  trim. These thresholds lie below the narrowest edges above, 4.4 K of cooling and 80 mV of
+  supply rise at ff. The frequency code needs no retrim for drift, because the centre moves at
+  most 2.1 MHz over the whole range.
 - Never wake the filter at codes trimmed more than 35 K warmer than the die. Such a filter is
-  under 10 MHz wide and close to oscillation, and 40 K of cooling makes it oscillate after
-  wake-up.
-- Where a retrim is not possible, lower qc by one code for every 4.7 K of cooling and raise it by
-  one code for every 4.7 K of warming from the trim temperature. This tracking was derived from
+  under 10 MHz wide and close to oscillation, and 38 K of cooling (40 K at tt and ss) makes it
+  oscillate.
+- Where a retrim is not possible, lower qc by one code for every 4.5 K of cooling and raise it by
+  one code for every 4.5 K of warming from the trim temperature. This tracking was derived from
   the tables and has not been run as a bench.
 
 What was not run: held codes at the crossing corners, temperature and supply moved together,
-mismatch samples, a wake-up transient at 85 C (the filter is 147 to 150 MHz wide and stable
+mismatch samples, a wake-up transient at 85 C (the filter is 146 to 149 MHz wide and stable
 there by the sign test), and layout of the blocks other than the Q array.
