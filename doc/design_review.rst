@@ -115,11 +115,13 @@ project and was run; the last column names it.
    * - DR-10
      - low
      - With the array at gm/Id near 12 the in-band P1dB lands near -33 dBm.
-     - Cells at gm/Id near 9.
-     - The model bench prints p1db_dbm at every corner: -31.2 to -29.9 dBm (CI run of commit
-       6fb2b19, 2026-12-21), so the stretch row is met at fast_hot only and stays listed in
-       signoff/pending. One transistor transient at typical compresses 0.91 dB at the model's
-       -30.26 dBm (make model-check).
+     - Cells at gm/Id near 9, and an input stage scaled to 0.75 so that less of the input
+       reaches the tank (doc/failures.rst).
+     - The model bench prints p1db_dbm at every corner. With the array alone it gave -31.2 to
+       -29.9 dBm (CI run of commit 6fb2b19). With the scaled input stage it gives -28.6 to
+       -27.5 dBm (CI run of commit be304f3, 2026-12-21), so the stretch row is met at every
+       corner. One transistor transient at typical compresses 0.94 dB at the model's -28.38 dBm
+       (make model-check, same circuits).
    * - DR-11
      - low
      - With both codes near their decision points, "repeat until neither code moves" can cycle

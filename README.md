@@ -25,39 +25,39 @@ powers down to leakage between receive windows and wakes within 150 ns.
 ## Results
 
 The macro figures come from `signoff run signoff/gustel.toml` in the CI run of 2026-12-21 on a
-clean clone of commit 2b10ed0 (`.ci/run`, 24.3 minutes), which ended SIGNOFF PASS. The macro
+clean clone of commit be304f3 (`.ci/run`, 16.4 minutes), which ended SIGNOFF PASS. The macro
 benches simulate the drawn Q array's extracted netlist and the schematics of the other five
 blocks (transistors with estimated wire loads); the Source column says "extracted array" for
 them. The vgloop deck simulates the bias and input-pair schematics, and the model rows come from
 the Verilog-A model fitted at each corner in the same run. Mismatch figures are over the
 fixed-seed samples at typical. The Q array's own rows come from `signoff run
 signoff/gustel_qarray.toml` in the same CI run, on the array's reduced extracted netlist alone.
-Every macro figure is the same as in the CI run of commit 6fb2b19, apart from model_bw at
-typical (0.19043% against 0.19046%), because one Q array conductance that the fit reads at six
-digits now rounds the other way. Per-corner values are in `doc/datasheet.md`.
+The input stage was scaled to 0.75 of its first size in commit e735d5c to raise the in-band
+P1dB, so the gain, the noise figure, the power and every trimmed figure differ from earlier
+runs (doc/failures.rst). Per-corner values are in `doc/datasheet.md`.
 
 | Row | Limit | Typical | Worst case | Source | Status |
 |---|---|---|---|---|---|
-| center, center_corners | 2430 to 2450 MHz | 2436.3 MHz | 2442.1 MHz (slow_cold), 2436.1 to 2437.0 MHz (8 samples) | extracted array | met |
-| bandwidth, bandwidth_corners | 50 to 70 MHz | 60.9 MHz | 56.7 MHz (fast_cold), 63.6 MHz (fast_hot), 56.7 to 63.0 MHz (8 samples) | extracted array | met |
-| ringdown, ringdown_corners | at most 0.1 | 1.8e-6 | 1.8e-6 (typical), 4.0e-8 (typical, 4 samples) | extracted array | met |
+| center, center_corners | 2430 to 2450 MHz | 2438.5 MHz | 2444.2 MHz (slow_cold), 2438.8 to 2439.4 MHz (8 samples) | extracted array | met |
+| bandwidth, bandwidth_corners | 50 to 70 MHz | 59.8 MHz | 57.4 MHz (slow_hot), 63.8 MHz (fast_cold), 59.2 to 63.5 MHz (8 samples) | extracted array | met |
+| ringdown, ringdown_corners | at most 0.1 | 9.5e-9 | 3.3e-8 (slow_hot), 4.2e-8 (typical, 4 samples) | extracted array | met |
 | wakeup | at most 150 ns | 26.8 ns | 34.2 ns (slow_cold) | extracted array | met |
-| pd_current | at most 1 uA at fast_hot | | 0.253 uA (fast_hot, every bit clear) | extracted array | met |
-| power | at most 9 mW at typical | 5.21 mW | | extracted array | met |
-| gain | at least 0 dB at typical | 10.4 dB | | extracted array | met |
-| rejection | at least 14 dB | 16.2 dB | 15.9 dB (fast_hot) | extracted array | met |
-| vg_loop_pm | at least 45 degrees, settled and at wake-up | 91.4 and 82.5 degrees | 63.5 degrees (slow_cold, wake-up) | schematic | met |
-| model_bw | at most 10% | 0.19% | 0.24% (fast_hot) | model against extracted array | met |
+| pd_current | at most 1 uA at fast_hot | | 0.239 uA (fast_hot, every bit clear) | extracted array | met |
+| power | at most 9 mW at typical | 4.94 mW | | extracted array | met |
+| gain | at least 0 dB at typical | 8.2 dB | | extracted array | met |
+| rejection | at least 14 dB | 16.4 dB | 15.8 dB (fast_cold) | extracted array | met |
+| vg_loop_pm | at least 45 degrees, settled and at wake-up | 91.3 and 82.5 degrees | 63.5 degrees (slow_cold, wake-up) | schematic | met |
+| model_bw | at most 10% | 0.14% | 0.19% (fast_hot) | model against extracted array | met |
 | step (Q array) | at most 89 uS at every corner, 8 samples each | | 80.3 uS (slow_cold, sample 1) | extracted | met |
 | step_min (Q array, project row) | at least 15 uS | | 24.8 uS (fast_hot, sample 2) | extracted | met |
-| noise_figure (stretch) | at most 15 dB at typical | 11.2 dB (estimate from .noise, 290 K source) | | extracted array | met |
-| p1db (stretch) | at least -30 dBm | -30.3 dBm | -31.2 dBm (fast_cold), met only at fast_hot (-29.9 dBm) | model | not met at four corners (listed in signoff/pending) |
+| noise_figure (stretch) | at most 15 dB at typical | 13.1 dB (estimate from .noise, 290 K source) | | extracted array | met |
+| p1db (stretch) | at least -30 dBm | -28.4 dBm | -28.6 dBm (slow_hot), best -27.5 dBm (fast_cold) | model | met at every corner |
 
-The planted faults were caught in the same run: buffer_header_ungated by pd_current (4.71 uA at
-fast_hot), qarray_bits_swapped by model_bw (46.5% at typical and 40.6% at slow_cold), and
+The planted faults were caught in the same run: buffer_header_ungated by pd_current (4.70 uA at
+fast_hot), qarray_bits_swapped by model_bw (47.3% at typical and 41.2% at slow_cold), and
 qarray_tail_open by the Q array's LVS. The Q array figures are from its own bench in the same CI
 run, at 5 corners and 8 samples each: steps between adjacent codes lie between 24.8 and 80.3 uS,
-and the LSB is 51 to 65 uS. These samples are new draws, because the reduced netlist has neither
+and the LSB is 51 to 65 uS, the same as in the CI run of commit 2b10ed0. These samples are new draws, because the reduced netlist has neither
 the dummies nor the separate fingers of Magic's netlist that the earlier runs simulated. The
 crossing runs (doc/crossings.md), the drift run (doc/drift.md) and the model's transistor check
 (`make model-check`, doc/datasheet.md) are outside CI and name their own runs.
@@ -70,7 +70,9 @@ and 169 CPU-minutes of user time in all, against the specification's 30-minute a
 budget of about 200 CPU-minutes. The clean-clone run of commit aefdfde, whose only changes
 after 2b10ed0 are a unit test, comments and documents, took 22.5 minutes and 157 CPU-minutes and
 gave every figure again. The run before this work (commit 6fb2b19) took 64.4 minutes and
-406 CPU-minutes.
+406 CPU-minutes. The clean-clone run of commit be304f3, after the input stage was scaled, took
+16.4 minutes while nothing else of this project ran on the machine. Its CPU time was not
+measured.
 
 The table gives each bench's runs per CI and the time of one run at typical before this work
 (commit 55a6701) and after it (the code of commit 2b10ed0), from `signoff sim CONFIG BENCH

@@ -160,10 +160,11 @@ keeps only 39 mV above its saturation edge. The worst crossing is slow_hot_bcs, 
 The headroom table above gives that target as `vg_target` for every crossing.
 
 The plan budgets 50 mV of tail and sink headroom at slow_cold and 1.08 V. Inside the macro that
-budget was already missed at two locked corners on the circuits before the input stage was
-scaled (tail 38 mV at slow_hot, pair 43 mV at slow_cold, from `benches/crossings.py`'s headroom
-point at the datasheet's codes, 2026-12-20, schematic). Those locked-corner margins were not
-remeasured after the scaling. The crossings make the tail margin smaller still. The gm deck
+budget is already missed at two locked corners (tail 36 mV at slow_hot, pair 43 mV at
+slow_cold, from `benches/crossings.py`'s headroom point after its own trim, run with `--corner
+slow_cold --corner slow_hot --run trim --out build/crossings/a1lock` on 2026-12-21 on the
+circuits of commit e735d5c, extracted array). Before the input stage was scaled the same point
+read 38 and 43 mV (2026-12-20, schematic). The crossings make the tail margin smaller still. The gm deck
 alone reads lower margins (6 mV at slow_hot_bcs) because its `vg_in` comes from a bench replica
 instead of the bias block.
 

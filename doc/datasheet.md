@@ -17,7 +17,7 @@ silent in transient.
 ![Trimmed response at typical](response_typical.png)
 
 The response plot is drawn by `doc/plots.py` (`make plots`) from its own trim at typical with
-the extracted array (2026-12-21, the circuits of commit 6fb2b19).
+the extracted array (2026-12-21, the circuits of commit e735d5c).
 
 ## Ports
 
@@ -52,40 +52,41 @@ Each corner trims its own codes. Corners are typical (tt, 1.20 V, 27 C), slow_co
 -20 C), slow_hot (ss, 1.08 V, 85 C), fast_cold (ff, 1.32 V, -20 C) and fast_hot (ff, 1.32 V,
 85 C), with the kit's worst-case resistors and capacitors at the slow corners and best-case at
 the fast ones. The table comes from the CI run of `signoff run signoff/gustel.toml` on a clean
-clone of commit 6fb2b19 (2026-12-21, extracted array). The trimmed codes and the AC figures are
-the same as in the CI run of commit 68fa2d8, before the vg_in loop was compensated. The CI run
-of commit 2b10ed0 (2026-12-21), after the sign-off time was cut, gave the same figures at the
-precision shown in this table and in every table below that names the CI run of commit 6fb2b19.
+clone of commit be304f3 (2026-12-21, extracted array), after the input stage was scaled down for
+the in-band P1dB (doc/failures.rst).
 
 | Figure | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
 | Frequency code fc | 15 | 6 | 5 | 27 | 25 |
-| Q code qc | 16 | 8 | 33 | 5 | 26 |
-| Centre (MHz) | 2436.3 | 2442.1 | 2436.6 | 2437.9 | 2440.5 |
-| -3 dB bandwidth (MHz) | 60.9 | 58.8 | 58.6 | 56.7 | 63.6 |
-| Gain, input pins to mixer input (dB) | 10.4 | 10.7 | 9.2 | 12.3 | 9.9 |
-| Rejection at 200 MHz, worse side (dB) | 16.2 | 16.5 | 16.6 | 16.8 | 15.9 |
-| Active power (mW) | 5.21 | 3.94 | 4.56 | 6.05 | 6.74 |
-| Noise figure, estimate, 290 K source (dB) | 11.2 | 9.8 | 13.5 | 9.2 | 12.8 |
-| Q codes to the first oscillating code | 9 | 9 | 10 | 8 | 10 |
-| Bandwidth at qc 0 (MHz) | 169 | 112 | 251 | 96 | 240 |
-| Frequency step at the trimmed codes (MHz) | 10.3 | 11.4 | 11.6 | 9.0 | 9.1 |
-| Largest bandwidth step next to the trimmed qc (MHz) | 7.0 | 6.8 | 6.2 | 8.1 | 7.4 |
-| Wake-up to within 1 dB (ns) | 26.8 | 34.2 | 33.4 | 23.9 | 24.1 |
-| Ring-down envelope ratio, 200 ns over 40 ns | 1.8e-06 | 2.3e-09 | 1.2e-08 | 1.5e-08 | 2.1e-08 |
+| Q code qc | 16 | 8 | 33 | 4 | 26 |
+| Centre (MHz) | 2438.5 | 2444.2 | 2438.7 | 2440.6 | 2442.8 |
+| -3 dB bandwidth (MHz) | 59.8 | 58.0 | 57.4 | 63.8 | 62.2 |
+| Gain, input pins to mixer input (dB) | 8.2 | 8.4 | 6.9 | 9.0 | 7.7 |
+| Rejection at 200 MHz, worse side (dB) | 16.4 | 16.7 | 16.8 | 15.8 | 16.0 |
+| Active power (mW) | 4.94 | 3.72 | 4.35 | 5.67 | 6.42 |
+| Noise figure, estimate, 290 K source (dB) | 13.1 | 11.7 | 15.6 | 10.9 | 14.8 |
+| Q codes to the first oscillating code | 9 | 9 | 10 | 9 | 10 |
+| Bandwidth at qc 0 (MHz) | 168 | 111 | 250 | 95 | 238 |
+| Frequency step at the trimmed codes (MHz) | 10.3 | 11.5 | 11.6 | 9.0 | 9.2 |
+| Largest bandwidth step next to the trimmed qc (MHz) | 7.0 | 6.9 | 6.2 | 8.0 | 7.4 |
+| Wake-up to within 1 dB (ns) | 26.8 | 34.2 | 33.5 | 23.1 | 24.2 |
+| Ring-down envelope ratio, 200 ns over 40 ns | 9.5e-09 | 2.0e-09 | 3.3e-08 | 3.6e-09 | 2.3e-08 |
+
+The noise figure row holds at typical alone. The estimate at slow_hot lies above 15 dB, because
+the input pair's gm is lowest there.
 
 The ring-down ratios are far below the 0.1 limit. At 57 to 64 MHz of bandwidth the envelope
 falls by e^-28 to e^-32 in 160 ns, so the 200 ns envelope of the pulse response lies at the
 simulator's numerical floor and the printed ratio measures that floor. The ringdown bench
 checks that the 40 ns envelope is at least 100 times the floor.
 
-Power-down supply current at fast_hot is 0.253 uA (every code bit clear) and 0.251 uA (every
+Power-down supply current at fast_hot is 0.239 uA (every code bit clear) and 0.237 uA (every
 bit set). The reference pin rises to vdd in power-down, and 23 nA of the bench's 20 uA mirror
 still flows into it.
 
-Over 8 fixed-seed mismatch samples at typical, each retrimmed, the centre lies between 2436.1
-and 2437.0 MHz and the bandwidth between 56.7 and 63.0 MHz. The ring-down ratio over 4 samples
-is at most 4.0e-08.
+Over 8 fixed-seed mismatch samples at typical, each retrimmed, the centre lies between 2438.8
+and 2439.4 MHz and the bandwidth between 59.2 and 63.5 MHz. The ring-down ratio over 4 samples
+is at most 4.2e-08.
 
 ## Trimming
 
@@ -97,21 +98,21 @@ bench trim reads the sign of the net conductance from the real part of the lp-ln
 never keeps an unstable code. A receiver trimming on silicon must likewise stop raising qc at
 the first code that rings on its own.
 
-The trimmed codes sit 8 to 10 Q codes below the first code that oscillates at every corner.
+The trimmed codes sit 9 to 10 Q codes below the first code that oscillates at every corner.
 
 ## Power-down and wake-up
 
 With pd high every tail, bias line and the reference pin are off, and every vdd-to-vss path has
 two off devices in series. After pd falls, the input-pair gates are bypassed to their bias for
 about 25 ns (an RC of 100 kohm and 0.3 pF in gustel_gm), and a -45 dBm centre tone at the
-output is within 1 dB of its final amplitude after 23.9 to 34.2 ns in the CI run above. The
-wake-up bench reads each bias line through a replica and finds at most 1.1% overshoot of tail
+output is within 1 dB of its final amplitude after 23.1 to 34.2 ns in the CI run above. The
+wake-up bench reads each bias line through a replica and finds at most 0.8% overshoot of tail
 current (slow_cold, 0.01% at typical).
 
 ![Wake-up envelope at typical](wakeup_typical.png)
 
 The wake-up plot is drawn by `doc/plots.py` from a run of the wake-up bench at typical
-(2026-12-21, the circuits of commit 6fb2b19, extracted array).
+(2026-12-21, the circuits of commit e735d5c, extracted array).
 
 ## The vg_in driver loop
 
@@ -121,15 +122,15 @@ after wake-up the resistors are bypassed and a boost pull-up joins, which puts t
 capacitance right on the loop's output. A 40 kohm and 0.2 pF series network from the follower's
 drain to vdd keeps the loop's phase margin in both states. The vgloop deck breaks the loop
 between vg_sense and vg_in with Tian's probe. Phase margins are from the CI run above and gain
-margins from `signoff sim signoff/gustel.toml vgloop --corner NAME --samples 0` on the same
-circuits (2026-12-21, schematic blocks):
+margins from `signoff sim signoff/gustel.toml vgloop --corner NAME --samples 0` on the circuits
+of commit e735d5c (2026-12-21, schematic blocks):
 
 | State | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Settled, phase margin (degrees) | 91.4 | 96.7 | 88.9 | 100.0 | 99.3 |
+| Settled, phase margin (degrees) | 91.3 | 96.7 | 88.8 | 100.0 | 99.3 |
 | Settled, gain margin (dB) | 29.9 | 27.3 | 29.4 | 25.9 | 24.6 |
 | Wake-up, phase margin (degrees) | 82.5 | 63.5 | 66.9 | 92.0 | 93.2 |
-| Wake-up, gain margin (dB) | 40.2 | 46.3 | 44.9 | 36.2 | 35.5 |
+| Wake-up, gain margin (dB) | 40.2 | 46.3 | 44.9 | 36.2 | 35.4 |
 
 The wake-up state is taken at its DC operating point with the bypass and boost forced on. The
 boost's large current in the first nanoseconds is not an AC state, so the wake-up transient
@@ -139,23 +140,22 @@ covers it.
 
 A trim holds only near its own temperature and supply, because the coil's loss rises with
 temperature and the Q array's current does not follow it. With the codes held, the bandwidth
-moves about 1.5 MHz/K and -0.095 MHz/mV while the centre stays within 2 MHz. The receiver must
-follow these rules (from `make drift` on 2026-12-21, schematic blocks with the extracted Q
-array, doc/drift.md):
+moves about 1.5 MHz/K and -0.095 MHz/mV while the centre stays within 2.1 MHz. The receiver
+must follow these rules (from `make drift` on 2026-12-21 on the circuits of commit e735d5c,
+schematic blocks with the extracted Q array, doc/drift.md):
 
 | Rule | Figure |
 |---|---|
-| A trim near 60 MHz stays within 50 to 70 MHz | 5 to 8 K either way, about 90 mV of supply drop and over 90 mV of rise |
-| Retrim qc after | 5 K or 80 mV of change since the last trim |
-| Held codes oscillate after wake-up | about 40 K of cooling below the trim temperature (onset -11.7 to -13.8 C after a trim at 27 C) |
-| Q codes from the trimmed code to oscillation at the trim point | 9, one code used up every 4.7 K of cooling |
+| A trim near 60 MHz stays within 50 to 70 MHz | about 6.5 K either way, about 100 mV of supply drop and 110 mV of rise (4.4 K of cooling and 80 mV of rise from the 56.7 MHz trim at ff) |
+| Retrim qc after | 4 K or 70 mV of change since the last trim |
+| Held codes oscillate after wake-up | 38 to 40 K of cooling below the trim temperature (onset -11.1 to -13.2 C after a trim at 27 C) |
+| Q codes from the trimmed code to oscillation at the trim point | 9 (8 at ff), one code used up every 4.5 K of cooling |
 | Frequency code | needs no retrim for drift |
 
 ![Bandwidth of held codes against temperature](drift.png)
 
-The drift plot is drawn by `doc/plots.py` from a run of `benches/drift.py` on 2026-12-21
-(the circuits of commit 6fb2b19 with the compensated vg_in loop, extracted array), which gave
-the same onsets of oscillation as the run in doc/drift.md.
+The drift plot is drawn by `doc/plots.py` from the `make drift` run of doc/drift.md
+(2026-12-21, the circuits of commit e735d5c, extracted array).
 
 ## Behavioural model
 
@@ -186,19 +186,19 @@ Iq from 2.44 GHz drives of the input pair and the Q array at two levels, matched
 describing function. tau comes from the bias block's own release. The parameters of each corner
 are written to the run folder as a `.model` card with a drop-in `gustel` subcircuit.
 
-At the trimmed codes the model's bandwidth lies within 0.25% of the transistors' at every
+At the trimmed codes the model's bandwidth lies within 0.2% of the transistors' at every
 corner. The figures below and in the next table come from the model bench in the CI run of
-commit 6fb2b19 (2026-12-21):
+commit be304f3 (2026-12-21):
 
 | Figure | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| Model bandwidth (MHz) | 60.98 | 58.90 | 58.66 | 56.81 | 63.72 |
-| Transistor bandwidth (MHz) | 60.87 | 58.77 | 58.57 | 56.70 | 63.56 |
-| Bandwidth error (%) | 0.19 | 0.22 | 0.14 | 0.18 | 0.24 |
-| Model centre (MHz) | 2436.4 | 2442.1 | 2436.6 | 2438.0 | 2440.3 |
-| Iin (mA) | 0.566 | 0.506 | 0.496 | 0.635 | 0.631 |
-| Q array knee Iq/Gq (V) | 0.307 | 0.278 | 0.318 | 0.308 | 0.344 |
-| tau (ns) | 5.46 | 5.97 | 6.37 | 4.88 | 5.09 |
+| Model bandwidth (MHz) | 59.93 | 58.07 | 57.44 | 63.88 | 62.33 |
+| Transistor bandwidth (MHz) | 59.84 | 57.96 | 57.39 | 63.80 | 62.21 |
+| Bandwidth error (%) | 0.14 | 0.18 | 0.10 | 0.13 | 0.19 |
+| Model centre (MHz) | 2438.6 | 2444.3 | 2438.8 | 2440.7 | 2442.7 |
+| Iin (mA) | 0.422 | 0.377 | 0.370 | 0.475 | 0.471 |
+| Q array knee Iq/Gq (V) | 0.307 | 0.278 | 0.318 | 0.305 | 0.344 |
+| tau (ns) | 5.46 | 5.97 | 6.37 | 4.90 | 5.09 |
 
 ## Large-signal figures (model)
 
@@ -207,27 +207,29 @@ holds whole periods of every tone and product, after 65 ns of settling. Levels a
 available from the 100 ohm source. The 1 dB compression reference comes from a transient 20 dB
 lower, and the third-order product at 2440 MHz is referred to the input through the gain at
 2440 MHz. An intercept is printed only where the product rises 3 +- 0.3 dB/dB between two levels
-10 dB apart, each at least 20 dB above the numerical floor. The 2440 MHz tone lies -2.1 to
-+3.6 MHz from each corner's trimmed centre. Same CI run as the table above:
+10 dB apart, each at least 20 dB above the numerical floor. The 2440 MHz tone lies -4.3 to
++1.4 MHz from each corner's model centre. Same CI run as the table above:
 
 | Figure (dBm) | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| In-band input P1dB | -30.3 | -30.6 | -30.4 | -31.2 | -29.9 |
-| Interferer for 1 dB desensitisation, -200 MHz | -20.7 | -21.1 | -20.6 | -20.8 | -20.0 |
-| Same, -80 MHz | -26.1 | -25.8 | -26.0 | -26.3 | -25.5 |
-| Same, -40 MHz | -30.3 | -29.8 | -30.2 | -30.6 | -29.5 |
-| Same, +40 MHz | -29.5 | -30.3 | -29.5 | -30.1 | -29.7 |
-| Same, +80 MHz | -25.7 | -26.4 | -25.6 | -26.2 | -25.8 |
-| Same, +200 MHz | -20.9 | -21.5 | -20.8 | -21.1 | -20.4 |
-| IIP3, tones at -40 and -80 MHz | -14.8 | -13.8 | -14.5 | -14.7 | -13.8 |
-| IIP3, tones at +40 and +80 MHz | -13.5 | -14.5 | -13.4 | -14.0 | -13.9 |
-| IIP3, tones at -80 and -160 MHz | -8.6 | -8.6 | -8.5 | -8.6 | -7.8 |
-| IIP3, tones at +80 and +160 MHz | -8.0 | -8.9 | -7.8 | -8.1 | -7.8 |
+| In-band input P1dB | -28.4 | -28.5 | -28.6 | -27.5 | -27.9 |
+| Interferer for 1 dB desensitisation, -200 MHz | -19.8 | -20.4 | -19.7 | -19.7 | -19.0 |
+| Same, -80 MHz | -24.2 | -24.0 | -24.1 | -23.8 | -23.6 |
+| Same, -40 MHz | -28.1 | -27.5 | -28.1 | -27.4 | -27.3 |
+| Same, +40 MHz | -27.9 | -28.6 | -27.8 | -27.6 | -28.0 |
+| Same, +80 MHz | -24.2 | -24.8 | -24.1 | -24.0 | -24.1 |
+| Same, +200 MHz | -20.0 | -20.7 | -19.9 | -20.0 | -19.4 |
+| IIP3, tones at -40 and -80 MHz | -12.5 | -11.7 | -12.3 | -11.9 | -11.5 |
+| IIP3, tones at +40 and +80 MHz | -12.0 | -13.0 | -11.8 | -12.1 | -12.3 |
+| IIP3, tones at -80 and -160 MHz | -7.5 | -7.8 | -7.4 | -7.4 | -6.6 |
+| IIP3, tones at +80 and +160 MHz | -7.2 | -8.1 | -7.0 | -7.4 | -6.8 |
 
-The in-band P1dB misses the specification's -30 dBm stretch row at four corners by up to
-1.2 dB. The Q array sets it: the array's conductance is about four times the net conductance of
-the tank, so 3% of compression in the array costs 1 dB of gain, and the array's knee is about
-0.3 V.
+The in-band P1dB meets the specification's -30 dBm stretch row at every corner, with 1.4 dB to
+spare at slow_hot. The Q array sets it: the array's conductance is about four times the net
+conductance of the tank, so 3% of compression in the array costs 1 dB of gain, and the array's
+knee is about 0.3 V. The input pair was scaled down to 0.75 of its first size so that less of the
+input reaches the tank (doc/failures.rst), which moved the P1dB up by 1.9 to 3.7 dB and the gain
+down by about as much.
 
 One transistor check at typical (`benches/model_check.py`, the command of `make model-check`,
 run on 2026-12-21 on the circuits of commit e735d5c, extracted array, 4.8 minutes) runs the
@@ -250,7 +252,7 @@ and their intercept lies 0.7 dB above the model's.
 ![Compression and intermodulation at typical, model](compression_typical.png)
 
 The compression plot is drawn by `doc/plots.py` from the model fitted at typical (2026-12-21,
-the circuits and model of commit 6fb2b19).
+the circuits and model of commit e735d5c).
 
 ## Layout
 
@@ -267,10 +269,12 @@ The picture is rendered from the GDS by `layout/render.py` (`make layout-png`).
 
 - The Q array is the one drawn block; the other five blocks have no layout yet and are simulated
   from their schematics with estimated wire loads.
-- The filter does not track temperature. A held trim oscillates after about 40 K of cooling, so
+- The filter does not track temperature. A held trim oscillates after 38 to 40 K of cooling, so
   the receiver must retrim as above.
-- The in-band P1dB from the model is -31.2 to -29.9 dBm, below the -30 dBm stretch row at four
-  corners.
-- The input pair's tail keeps less than the plan's 50 mV of headroom at slow_hot (38 mV, schematic
-  array, 2026-12-20) and at the slow_hot_bcs crossing (15 mV, extracted array, 2026-12-21). Every
-  row still holds (doc/crossings.md).
+- The input pair gives 1.78 mS of differential transconductance at typical, below the plan's
+  2.2 mS, because it was scaled down to raise the in-band P1dB (doc/failures.rst). The gain
+  and the noise figure pay for it. The noise figure estimate exceeds 15 dB at slow_hot and at the
+  hot crossings, where the specification sets no noise row.
+- The input pair's tail keeps less than the plan's 50 mV of headroom at slow_hot (36 mV) and at
+  the slow_hot_bcs crossing (12.5 mV), both from `benches/crossings.py` on the circuits of
+  commit e735d5c with the extracted array (2026-12-21). Every row still holds (doc/crossings.md).
