@@ -8,7 +8,7 @@ xinvp2 pdb pd invmid vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.6
 xinvn pdb pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * input coupling and gate bias
-* 1 pF against about 70 fF of gate, 0.66 dB from a 50 ohm source to the gate
+* 1 pF against the pair's gate, about 0.6 dB from a 50 ohm source to the gate
 xcoupp inp gatep cap_cmim w=26u l=26u
 xcoupn inn gaten cap_cmim w=26u l=26u
 * 5 k puts the coupling corner near 35 MHz and adds 1 % of the source noise
@@ -16,7 +16,7 @@ xbiasp vg_in gatep vss rppd w=0.5u l=9.6u b=0
 xbiasn vg_in gaten vss rppd w=0.5u l=9.6u b=0
 
 * input pair
-* 30u at 0.3 mA, about 4.1 mS. Less gm than the 5.4 mS at 40u puts less swing on the
+* 30u at 0.3 mA, about 4.0 mS. Less gm than the 5.4 mS at 40u puts less swing on the
 * tank for the same input, which moves the in-band P1dB up by the gain given up.
 xpairp casp gatep common vss sg13_lv_nmos w=30u l=0.13u ng=3 ad=7.2p as=7.2p pd=41.44u ps=41.44u
 xpairn casn gaten common vss sg13_lv_nmos w=30u l=0.13u ng=3 ad=7.2p as=7.2p pd=41.44u ps=41.44u
