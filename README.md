@@ -72,7 +72,9 @@ after 2b10ed0 are a unit test, comments and documents, took 22.5 minutes and 157
 gave every figure again. The run before this work (commit 6fb2b19) took 64.4 minutes and
 406 CPU-minutes. The clean-clone run of commit be304f3, after the input stage was scaled, took
 16.4 minutes while nothing else of this project ran on the machine. Its CPU time was not
-measured.
+measured. A second clean-clone run, of commit 296f531 (netlist comments and documents changed
+after be304f3), took 15.8 minutes and 112 CPU-minutes of user time and wrote the same
+values.csv files for both configurations.
 
 The table gives each bench's runs per CI and the time of one run at typical before this work
 (commit 55a6701) and after it (the code of commit 2b10ed0), from `signoff sim CONFIG BENCH
