@@ -162,3 +162,65 @@ def noise_figure(input_noise, resistance, temp_celsius):
     # the source is held at 290 K, so its simulated share is replaced by that at 290 K
     reference = 4 * BOLTZMANN * REFERENCE_KELVIN * resistance
     return 10 * math.log10(1 + max(added, 0.0) / reference)
+
+
+def ripple(freq, magnitude, centre, half_span=20e6):
+    """Highest minus lowest gain in dB over centre +- half_span."""
+    freq, magnitude = _check_sweep(freq, magnitude, "ripple")
+    low, high = centre - half_span, centre + half_span
+    if not (half_span > 0 and freq[0] <= low and high <= freq[-1]):
+        raise MeasurementError(f"ripple: {low} to {high} leaves the sweep")
+    gain = to_db(magnitude)
+    inside = gain[(freq > low) & (freq < high)]
+    band = np.concatenate([inside, np.interp([low, high], freq, gain)])
+    return float(band.max() - band.min())
+
+
+def tilt(freq, magnitude, centre, bandwidth):
+    """Gain a third of the bandwidth below the centre over that a third above, in dB."""
+    if not bandwidth > 0:
+        raise MeasurementError("tilt: bandwidth must be positive")
+    offset = bandwidth / 3
+    return gain_at(freq, magnitude, centre - offset) - gain_at(freq, magnitude, centre + offset)
+
+
+def flatness(freq, magnitude, centre, half_span=20e6):
+    """Centre gain over the mean gain at centre +- half_span, in dB.
+
+    A single rounded peak reads positive and a double hump with a dip in the middle negative.
+    """
+    if not half_span > 0:
+        raise MeasurementError("flatness: half span must be positive")
+    sides = gain_at(freq, magnitude, centre - half_span) + gain_at(freq, magnitude, centre + half_span)
+    return gain_at(freq, magnitude, centre) - sides / 2
+
+
+def _peaks(freq, impedance, what):
+    """Interior local maxima of |impedance|; the largest must not sit on an end of the sweep."""
+    if impedance is None:
+        raise MeasurementError(f"{what}: no impedance")
+    try:
+        impedance = np.asarray(impedance, dtype=complex)
+    except (TypeError, ValueError):
+        raise MeasurementError(f"{what}: not a complex vector") from None
+    if not np.all(np.isfinite(impedance)):
+        raise MeasurementError(f"{what}: non-finite values")
+    freq, size = _check_sweep(freq, np.abs(impedance), what)
+    largest = int(np.argmax(size))
+    if largest == 0 or largest == len(size) - 1:
+        raise MeasurementError(f"{what}: the largest peak lies on the end of the sweep")
+    middle = size[1:-1]
+    return impedance, np.nonzero((middle > size[:-2]) & (middle >= size[2:]))[0] + 1
+
+
+def coupled_stable(freq, z11, z22):
+    """Sign test on a coupled pair from the driving-point impedance of each tank.
+
+    A mode with net negative conductance still peaks in an AC analysis, but the real part of
+    the tank's impedance at that peak is negative. Every peak of both tanks must read positive.
+    """
+    stable = True
+    for name, impedance in (("z11", z11), ("z22", z22)):
+        impedance, peaks = _peaks(freq, impedance, f"coupled_stable {name}")
+        stable = stable and bool(np.all(impedance.real[peaks] > 0))
+    return stable
