@@ -14,7 +14,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from gustel import measure, records, spice  # noqa: E402
-from gustel.macro import FINE_POINTS, FIXTURE, SWEEP, Macro, code_lines, print_figures  # noqa: E402
+from gustel.macro import FINE_POINTS, FIXTURE, SWEEP, Macro, code_lines, fixture_text, print_figures  # noqa: E402
 from model import fit  # noqa: E402
 
 OSDI = spice.ROOT / "build" / "gustel.osdi"
@@ -95,7 +95,7 @@ def instance(text, cell, label, nets):
 
 def fixture_lines(*names):
     """Lines of the bench fixture by element name, each exactly once."""
-    lines = FIXTURE.read_text().splitlines()
+    lines = fixture_text().splitlines()
     found = []
     for name in names:
         matches = [line for line in lines if line.split()[:1] == [name]]
@@ -107,7 +107,7 @@ def fixture_lines(*names):
 
 def fixture_without(*names):
     """The fixture text with the named elements taken out, each exactly once."""
-    lines = FIXTURE.read_text().splitlines()
+    lines = fixture_text().splitlines()
     for name in names:
         if sum(line.split()[:1] == [name] for line in lines) != 1:
             raise spice.SimulationError(f"{FIXTURE.name}: expected one line for {name}")

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Ring-down bench: a 100 uA, 20 ps current pulse into the trimmed resonator 20 ns after wake-up."""
+"""Ring-down bench: a 100 uA, 20 ps current pulse into the trimmed resonator (tank 1 of the two-pole)
+20 ns after wake-up."""
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -10,7 +11,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from gustel import measure, spice  # noqa: E402
-from gustel.macro import Macro, print_figures  # noqa: E402
+from gustel.macro import print_figures  # noqa: E402
+from gustel.macro2 import top_option  # noqa: E402
 
 RELEASE = 2e-9
 PULSE_AFTER = 20e-9
@@ -19,6 +21,11 @@ LATE = 200e-9
 STOP = RELEASE + LATE + 10e-9
 PULSE_AMPS = 100e-6
 FLOOR_STEP = 6e-12
+# The floor run covers the early window only. Its step is the finest of the three, so running
+# it to the end cost a third of every ring-down's CPU time, and the floor guards the envelope at
+# 40 ns, which the ratio divides by.
+FLOOR_UNTIL = 60e-9
+FLOOR_STOP = RELEASE + FLOOR_UNTIL + 2e-9
 
 
 def pulse(amps):
@@ -26,24 +33,22 @@ def pulse(amps):
 
 
 def main():
-    macro = Macro()
-    _, result = macro.trim()
-    fc, qc = result.fc, result.qc
-    centre = macro.figures_at(fc, qc)["centre"]
-    macro.close()
+    macro = top_option(__doc__)
+    codes, figures = macro.trimmed()
+    centre = figures["centre"]
 
     # pulse and quiet runs on one grid in one session; the quiet run on a finer grid, which
     # measures the floor, runs beside them in its own process
     sources = [
         f"vpd pdsrc 0 pulse({macro.vdd} 0 {RELEASE} 100p 100p 1 2)",
         "vemf emf 0 0",
-        f"iprobe ln lp pulse({pulse(PULSE_AMPS)})",
+        *macro.probe_sources(f"pulse({pulse(PULSE_AMPS)})"),
     ]
     control = [
         "save outp outn",
         "{tran}",
         "wrdata pulse.txt v(outp,outn)",
-        f"alter @iprobe[pulse] = [ {pulse(0)} ]",
+        f"alter @{macro.probe}[pulse] = [ {pulse(0)} ]",
         "{tran}",
         "wrdata quiet.txt v(outp,outn)",
     ]
@@ -53,9 +58,9 @@ def main():
         "wrdata finer.txt v(outp,outn)",
     ]
     decks = {
-        "ringdown": macro.transient_body(fc, qc, sources, control, STOP),
-        "floor": macro.transient_body(fc, qc, [*sources[:2], f"iprobe ln lp pulse({pulse(0)})"], finer, STOP,
-                                      FLOOR_STEP),
+        "ringdown": macro.transient(codes, sources, control, STOP),
+        "floor": macro.transient(codes, [*sources[:2], *macro.probe_sources(f"pulse({pulse(0)})")], finer,
+                                 FLOOR_STOP, FLOOR_STEP),
     }
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = [pool.submit(macro.session.run, body, name=name) for name, body in decks.items()]
@@ -69,10 +74,11 @@ def main():
     wave = {name: np.interp(grid, run["time"], run["v(outp,outn)"]) for name, run in runs.items()}
 
     times, response = measure.envelope(grid, wave["pulse"] - wave["quiet"], centre)
-    _, numerical = measure.envelope(grid, wave["quiet"] - wave["finer"], centre)
     early = measure.value_at(times, response, RELEASE + EARLY)
     late = measure.value_at(times, response, RELEASE + LATE)
-    window = (times >= RELEASE + EARLY) & (times <= RELEASE + LATE)
+    shared = grid <= runs["finer"]["time"][-1]
+    floor_times, numerical = measure.envelope(grid[shared], (wave["quiet"] - wave["finer"])[shared], centre)
+    window = (floor_times >= RELEASE + EARLY) & (floor_times <= RELEASE + FLOOR_UNTIL)
     floor = float(np.max(numerical[window]))
 
     print_figures({
@@ -80,7 +86,7 @@ def main():
         "floor": floor,
         "envelope_40ns_v": early,
         "envelope_200ns_v": late,
-        **macro.context(fc, qc, centre),
+        **macro.context_at(codes, centre),
     })
     if early < 100 * floor:
         print(f"ringdown: envelope at 40 ns ({early:.3g} V) is under 100 times the numerical floor ({floor:.3g} V)")

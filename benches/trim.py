@@ -6,34 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from gustel import measure, spice  # noqa: E402
-from gustel.macro import Macro, code_lines, print_figures  # noqa: E402
-
-
-def power(macro, fc, qc):
-    """Supply power from a quiet transient, averaged once the bias has settled. Nothing moves at
-    RF here, so the step is capped at 200 ps rather than the RF benches' 8 ps."""
-    body = macro.transient_body(fc, qc, ["vpd pdsrc 0 0", "vemf emf 0 0", "iprobe ln lp 0"], [
-        "tran 10p 40n 0 200p",
-        "meas tran supply_a avg i(vsupply) from=30n to=40n",
-        "let power_mw = -supply_a * {} * 1000".format(macro.vdd),
-        'echo "power_mw = $&power_mw"',
-    ], stop="40n")
-    text = macro.session.run(body, name="power")
-    return spice.values(text)["power_mw"]
-
-
-def noise_figure(macro, fc, qc, centre):
-    body = macro.body(macro.ac_sources(), [
-        *code_lines(fc, qc, macro.vdd),
-        f"noise v(outp,outn) vemf lin 1 {centre} {centre}",
-        "setplot noise1",
-        "let density = inoise_spectrum",
-        'echo "input_noise = $&density"',
-    ])
-    text = macro.session.run(body, name="noise")
-    density = spice.values(text)["input_noise"]
-    return measure.noise_figure(density, 100.0, macro.temp)
+from gustel.macro import Macro, print_figures  # noqa: E402
 
 
 def main():
@@ -61,8 +34,8 @@ def main():
         "bw_mhz": figures["bandwidth"] / 1e6,
         "gain_db": figures["gain_db"],
         "rejection_db": figures["rejection_db"],
-        "power_mw": power(macro, fc, qc),
-        "nf_db": noise_figure(macro, fc, qc, figures["centre"]),
+        "power_mw": macro.power(fc, qc),
+        "nf_db": macro.noise_figure(figures["centre"], fc, qc),
         "osc_margin_codes": margin,
         "bw_code0_mhz": zero.bandwidth if zero else None,
         "bw_code63_mhz": (top.bandwidth if top_stable else -top.bandwidth) if top else None,

@@ -10,7 +10,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from gustel import measure, spice  # noqa: E402
-from gustel.macro import TONE_EMF, Macro, print_figures  # noqa: E402
+from gustel.macro import TONE_EMF, print_figures  # noqa: E402
+from gustel.macro2 import top_option  # noqa: E402
 
 RELEASE = 5e-9
 STOP = RELEASE + 300e-9
@@ -20,19 +21,16 @@ LINES = ("bn_gm", "bn_q", "bn_buf")
 
 
 def main():
-    macro = Macro()
-    _, result = macro.trim()
-    fc, qc = result.fc, result.qc
-    figures = macro.figures_at(fc, qc)
+    macro = top_option(__doc__)
+    codes, figures = macro.trimmed()
     centre = figures["centre"]
-    macro.close()
     predicted = TONE_EMF * 10 ** (figures["source_gain_db"] / 20)
 
     # replicas read the tail current density of each bias line (10 uA/um, L = 0.5 um)
     sources = [
         f"vpd pdsrc 0 pulse({macro.vdd} 0 {RELEASE} 100p 100p 1 2)",
         f"vemf emf 0 dc 0 sin(0 {TONE_EMF} {centre})",
-        "iprobe ln lp 0",
+        *macro.probe_sources(0),
         "vreplica replicadrain 0 0.6",
     ]
     for line in LINES:
@@ -42,7 +40,7 @@ def main():
     currents = " ".join(f"i(vsense_{line})" for line in LINES)
     control = ["save outp outn " + " ".join(f"vsense_{line}#branch" for line in LINES),
                "{tran}", f"wrdata wake.txt v(outp,outn) {currents}"]
-    macro.session.run(macro.transient_body(fc, qc, sources, control, STOP), name="wakeup")
+    macro.session.run(macro.transient(codes, sources, control, STOP), name="wakeup")
 
     run = spice.read_table(macro.session.folder / "wake.txt")
     times, amplitude = measure.envelope(run["time"], run["v(outp,outn)"], centre)
@@ -62,7 +60,7 @@ def main():
         "overshoot_pct": max(overshoot),
         "settled_v": settled,
         "ac_error_db": error_db,
-        **macro.context(fc, qc, centre),
+        **macro.context_at(codes, centre),
     })
     if abs(error_db) > AC_AGREEMENT_DB:
         print(f"wakeup: settled amplitude is {error_db:.2f} dB from the AC prediction, more than {AC_AGREEMENT_DB} dB")

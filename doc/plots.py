@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Writes the datasheet figures in doc/: response, wake-up, held-code drift and the model's compression and IM3.
+"""Writes the datasheet figures in doc/: responses, wake-up, held-code drift and the model's compression and IM3.
 
-Generated figures in doc/ come from this script (make plots). The response and wake-up plots run
-their own trims; the drift plot reads the result files of benches/drift.py. The compression plot
+Generated figures in doc/ come from this script (make plots). The response, two-pole and wake-up
+plots run their own trims; the drift plot reads the result files of benches/drift.py. The compression plot
 trims, fits the Verilog-A model as benches/model.py does and takes every level from gustel/records.py.
 """
 
@@ -28,9 +28,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.model import CHECK_LIMIT_DB, fit_model  # noqa: E402
 from gustel import measure, records, spice  # noqa: E402
 from gustel.macro import TONE_DBM, Macro  # noqa: E402
+from gustel.macro2 import Macro2  # noqa: E402
+from gustel.trim2 import POLARITY  # noqa: E402
 from model.fit import FitError  # noqa: E402
 
-PLOTS = ("response", "wakeup", "drift", "compression")
+PLOTS = ("response", "two_pole", "wakeup", "drift", "compression")
 SIZE = (6.4, 3.6)
 DPI = 100
 DRIFT_PROCESSES = ("tt", "ss", "ff")
@@ -97,6 +99,40 @@ def response(corner):
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
     save(figure, f"response_{corner}.png")
+
+
+def two_pole(corner):
+    """The two-pole response with the neutralizer off, trimmed and reversed, beside the one-pole."""
+    folder = spice.ROOT / "build" / "plots" / f"two_pole_{corner}"
+    single = Macro(spice.Session(folder / "gustel", corner=corner))
+    _, one = single.trim()
+    single.close()
+    macro = Macro2(spice.Session(folder / "gustel2", corner=corner, top="gustel2"))
+    search, result = macro.trim()
+    fc, qc, nc = result.fc, result.qc, result.nc
+    shown = {(fc, qc, 0): "neutralizer off", (fc, qc, nc): f"trimmed, nc {nc}",
+             (fc, qc, nc ^ POLARITY): f"reversed, nc {nc ^ POLARITY}"}
+    search.points(list(shown))
+    macro.close()
+
+    figure, axis = plt.subplots(figsize=SIZE, dpi=DPI)
+    ac = single.responses[(one.fc, one.qc)]
+    axis.plot(ac["frequency"] / 1e9, 20 * np.log10(ac["mag(pins)"]), color="tab:gray", linestyle="--",
+              label=f"one-pole, fc {one.fc} qc {one.qc}")
+    for codes, label in shown.items():
+        ac = macro.responses[codes]
+        axis.plot(ac["frequency"] / 1e9, 20 * np.log10(ac["mag(pins)"]), label=f"two-pole {label}")
+    axis.set_xlim(2.2, 2.7)
+    axis.set_ylim(-40, None)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("gain, input pins to mixer input (dB)")
+    axis.set_title(f"Responses at {corner}, doc/plots.py trims: two-pole fc {fc} qc {qc} nc {nc}, "
+                   f"{result.point.centre:.1f} MHz, {result.point.bandwidth:.1f} MHz wide, "
+                   f"{result.point.ripple:.2f} dB ripple\n{blocks_label(cells_extracted(folder / 'gustel2'))}",
+                   fontsize=8)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7, loc="lower center")
+    save(figure, f"response2_{corner}.png")
 
 
 def wakeup_bench():
@@ -337,7 +373,7 @@ def compression(corner):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("corner", nargs="?", default="typical",
-                        help="corner of the response, wake-up and compression plots")
+                        help="corner of the response, two-pole, wake-up and compression plots")
     parser.add_argument("--only", action="append", choices=PLOTS, help="draw this plot alone (repeatable)")
     parser.add_argument("--drift", default="build/drift", help="folder of the drift run's results")
     parser.add_argument("--redraw", action="store_true", help="redraw the wake-up plot from its last run")
@@ -351,6 +387,8 @@ def main(argv=None):
             drift_results(drift_folder)
         if "response" in chosen:
             response(args.corner)
+        if "two_pole" in chosen:
+            two_pole(args.corner)
         if "wakeup" in chosen:
             wakeup(args.corner, args.redraw)
         if "drift" in chosen:

@@ -3,6 +3,7 @@
 import math
 import re
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 
@@ -22,6 +23,18 @@ SOURCE_OHMS = 100.0
 TONE_EMF = math.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (TONE_DBM / 10))
 
 
+def fixture_text(path=FIXTURE):
+    """A fixture file with its .include lines replaced by the files they name."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".include"] and len(words) == 2:
+            lines += fixture_text(Path(path).parent / words[1]).splitlines()
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 def bits(code, width):
     return [(code >> bit) & 1 for bit in reversed(range(width))]
 
@@ -35,11 +48,13 @@ def code_lines(fc, qc, vdd):
 
 def count_devices(session):
     """MOS instances in the cells and the macro top, as a sign that transistors were simulated."""
-    text = session.cells.read_text() + (spice.ROOT / "circuits" / "gustel.spice").read_text()
+    text = session.cells.read_text() + (spice.ROOT / "circuits" / f"{session.top}.spice").read_text()
     return len(re.findall(r"^\s*x\S*\s.*\bsg13_lv_[np]mos\b", text, re.M | re.I))
 
 
 class Macro:
+    fixture = FIXTURE
+
     def __init__(self, session=None):
         self.session = session or spice.Session()
         self.vdd = spice.supply(self.session.corner)
@@ -47,10 +62,13 @@ class Macro:
         self.responses = {}
         self.pipe = None
 
+    def parameters(self, fc=0, qc=0):
+        return f".param fcode={fc} qcode={qc}"
+
     def body(self, sources, control):
         return "\n".join([
-            ".param fcode=0 qcode=0",
-            f".include {FIXTURE}",
+            self.parameters(),
+            f".include {self.fixture}",
             *sources,
             ".control",
             "set wr_vecnames",
@@ -159,11 +177,14 @@ class Macro:
 
     def transient_body(self, fc, qc, sources, control, stop, step=None):
         """A transient deck body at fixed codes under the RF transient settings."""
+        return self.transient_at(self.parameters(fc, qc), sources, control, stop, step)
+
+    def transient_at(self, parameters, sources, control, stop, step=None):
         step = step or spice.MAX_STEP
-        fixed = [f".param fcode={fc} qcode={qc}", spice.TRANSIENT_OPTIONS]
         return "\n".join([
-            *fixed,
-            f".include {FIXTURE}",
+            parameters,
+            spice.TRANSIENT_OPTIONS,
+            f".include {self.fixture}",
             *sources,
             ".control",
             "set wr_vecnames",
@@ -171,6 +192,61 @@ class Macro:
             *[line.replace("{tran}", f"tran 1p {stop} 0 {step}") for line in control],
             ".endc",
         ])
+
+    # The same transient benches serve both tops through these.
+    probe = "iprobe"
+
+    def probe_sources(self, waveform):
+        """The current probe across the tank that takes a pulse, driven by waveform."""
+        return [f"iprobe ln lp {waveform}"]
+
+    def trimmed(self):
+        """Trim, close the AC session and return the codes and the figures at them."""
+        _, result = self.trim()
+        codes = self.codes_of(result)
+        figures = self.figures_at(*codes)
+        self.close()
+        return codes, figures
+
+    def codes_of(self, result):
+        return result.fc, result.qc
+
+    def transient(self, codes, sources, control, stop, step=None):
+        return self.transient_at(self.parameters(*codes), sources, control, stop, step)
+
+    def context_at(self, codes, centre):
+        return self.context(*codes, centre)
+
+    def code_alters(self, fc, qc):
+        return code_lines(fc, qc, self.vdd)
+
+    def quiet_sources(self):
+        return ["vpd pdsrc 0 0", "vemf emf 0 0", *self.probe_sources(0)]
+
+    def power(self, *codes):
+        """Supply power from a quiet transient, averaged once the bias has settled. Nothing moves
+        at RF here, so the step is capped at 200 ps rather than the RF benches' 8 ps."""
+        body = self.transient_at(self.parameters(*codes), self.quiet_sources(), [
+            "tran 10p 40n 0 200p",
+            "meas tran supply_a avg i(vsupply) from=30n to=40n",
+            "let power_mw = -supply_a * {} * 1000".format(self.vdd),
+            'echo "power_mw = $&power_mw"',
+        ], stop="40n")
+        text = self.session.run(body, name="power")
+        return spice.values(text)["power_mw"]
+
+    def noise_figure(self, centre, *codes):
+        """Noise figure against the 100 ohm source at one frequency, an estimate from .noise."""
+        body = self.body(self.ac_sources(), [
+            *self.code_alters(*codes),
+            f"noise v(outp,outn) vemf lin 1 {centre} {centre}",
+            "setplot noise1",
+            "let density = inoise_spectrum",
+            'echo "input_noise = $&density"',
+        ])
+        text = self.session.run(body, name="noise")
+        density = spice.values(text)["input_noise"]
+        return measure.noise_figure(density, SOURCE_OHMS, self.temp)
 
 
 def print_figures(figures):

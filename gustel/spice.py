@@ -15,6 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "gustel.limits.toml"
 CROSSINGS = ROOT / "benches" / "crossings.toml"
 LEAVES = ["gustel_bias", "gustel_gm", "gustel_coil", "gustel_capbank", "gustel_qarray", "gustel_buffer"]
+# the leaf cells under each macro top
+TOPS = {"gustel": LEAVES, "gustel2": [*LEAVES, "gustel_coil2", "gustel_neut"]}
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 
 _FATAL = re.compile(
@@ -165,7 +167,10 @@ def leaf_netlist(leaf):
 class Session:
     """One run folder. Under signoff it takes the header and cells that signoff wrote."""
 
-    def __init__(self, folder=None, corner=None):
+    def __init__(self, folder=None, corner=None, top="gustel"):
+        if top not in TOPS:
+            raise SimulationError(f"no macro top named {top!r}")
+        self.top = top
         # ngspice runs inside the folder, so a relative folder would break the header's include
         self.folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run").resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
@@ -179,7 +184,7 @@ class Session:
             self.cells = Path(os.environ["SIGNOFF_NETLIST"])
         else:
             self.cells = self.folder / "cells.spice"
-            self.cells.write_text("".join(leaf_netlist(leaf).read_text() for leaf in LEAVES))
+            self.cells.write_text("".join(leaf_netlist(leaf).read_text() for leaf in TOPS[top]))
         self.count = 0
 
     def environment(self):
@@ -191,7 +196,7 @@ class Session:
             f"* {title}",
             f".include {self.header}",
             f".include {self.cells}",
-            f".include {ROOT / 'circuits' / 'gustel.spice'}",
+            f".include {ROOT / 'circuits' / (self.top + '.spice')}",
             body,
             ".end",
             "",

@@ -68,16 +68,47 @@ class Trim2:
     ripple_limit: float = 1.0
     margin_codes: int = 3
     passes: int = 4
+    narrow: float = 40.0
     known: dict = field(default_factory=dict, init=False, repr=False)
+    tested: dict = field(default_factory=dict, init=False, repr=False)
+    last_unstable: int = field(default=None, init=False, repr=False)
 
     def is_stable(self, point):
+        """The sign test of a point, run once. Stability falls once along the Q codes, so a
+        stable set at a higher Q code or an unstable one at a lower one, at the same fc and nc,
+        answers for it without a simulation."""
         if point.stable is not None:
             return point.stable
-        if self.stability is None:
-            raise TrimError(f"no sign test for {point.codes}")
-        stable = bool(self.stability(point))
+        stable = self.tested.get(point.codes)
+        if stable is None:
+            stable = self.inferred(point.codes)
+        if stable is None:
+            if self.stability is None:
+                raise TrimError(f"no sign test for {point.codes}")
+            stable = self.tested[point.codes] = bool(self.stability(point))
         self.known[point.codes] = replace(point, stable=stable)
         return stable
+
+    def confirmed(self, point):
+        """The sign test simulated at the point itself, never inferred, for the set the trim keeps."""
+        if self.stability is None:
+            return self.is_stable(point)
+        if point.codes not in self.tested:
+            self.tested[point.codes] = bool(self.stability(point))
+        return self.tested[point.codes]
+
+    def inferred(self, codes):
+        fc, qc, nc = codes
+        results = {key: point.stable for key, point in self.known.items()
+                   if point is not None and point.stable is not None}
+        results.update(self.tested)
+        for (other_fc, other_qc, other_nc), stable in results.items():
+            if (other_fc, other_nc) == (fc, nc):
+                if stable and other_qc >= qc:
+                    return True
+                if not stable and other_qc <= qc:
+                    return False
+        return None
 
     def pick(self, triples, key, what):
         found = self.points(triples)
@@ -112,10 +143,14 @@ class Trim2:
         return self.pick_fc((0, 0, 0), [fc for fc, _, _ in near])
 
     def first_qc(self, codes):
-        # an unstable code reads as below the crossing, so flatness falls along the codes
+        # Flatness falls along the codes up to the flattest one. Past it, with the neutralizer
+        # still at zero, the mode with less loss sharpens into a narrow single peak whose
+        # flatness is positive again, so a narrow passband counts as past the crossing, and so
+        # does an unstable code.
         fc, _, nc = codes
         triples = [(fc, qc, nc) for qc in QC_CODES]
-        near = self.bracket(triples, lambda point: point.flatness > 0 and self.is_stable(point))
+        near = self.bracket(triples, lambda point: point.flatness > 0 and point.bandwidth > self.narrow
+                            and self.is_stable(point))
         return self.pick_qc(codes, [qc for _, qc, _ in near])
 
     def first_nc(self, codes):
@@ -134,11 +169,13 @@ class Trim2:
         if first:
             codes = self.first_qc(codes)
             codes = self.first_nc(codes)
-        else:
-            codes = self.pick_qc(codes, range(qc - 4, qc + 5))
-            step = signed_step(nc)
-            codes = self.pick_nc(codes, range(step - 3, step + 4))
-        return self.pick_fc(codes, range(fc - 3, fc + 4))
+            return self.pick_fc(codes, range(fc - 2, fc + 3))
+        # Later passes look two codes either way, and one frequency code, because each costs a
+        # simulation. A code that lands on the edge of its window moves on in the next pass.
+        codes = self.pick_qc(codes, range(qc - 2, qc + 3))
+        step = signed_step(nc)
+        codes = self.pick_nc(codes, range(step - 2, step + 3))
+        return self.pick_fc(codes, range(fc - 1, fc + 2))
 
     def run(self):
         codes = self.first_fc()
@@ -160,7 +197,7 @@ class Trim2:
             codes = self.settle_cycle(history[-2:])
             history.append(codes)
         point = self.points([codes])[codes]
-        if point is None or not self.is_stable(point):
+        if point is None or not self.confirmed(point):
             raise TrimError(f"trimmed set {codes} fails the sign test")
         return Result(*codes, self.known[codes], passes, cycled, history)
 
@@ -182,6 +219,10 @@ class Trim2:
         qcs = _span([qc for _, qc, _ in sets], QC_CODES)
         steps = _span([signed_step(nc) for _, _, nc in sets], SIGNED_CODES)
         found = self.points([(fc, qc, neutralizer_code(step)) for fc in fcs for qc in qcs for step in steps])
+        # The first unstable code of each fc and nc, found first, answers most sign tests below.
+        for fc in fcs:
+            for step in steps:
+                self.first_unstable(fc, neutralizer_code(step), qcs[0])
         stable = [point for point in found.values() if point is not None and self.is_stable(point)]
         if not stable:
             raise TrimError(f"no stable set near {sets}")
@@ -191,11 +232,61 @@ class Trim2:
     def first_unstable(self, fc, nc, qc):
         """The lowest Q code above qc that is unstable at fc and nc, or None up to the top code.
 
-        Stability is taken to fall once along the Q codes, so this bisects.
+        Stability is taken to fall once along the Q codes. The search starts at the code found
+        last, because a step of fc or nc moves it by a code at most, and otherwise steps up by the
+        row's margin plus one, doubling while codes stay stable. It then bisects.
         """
-        triples = [(fc, above, nc) for above in QC_CODES if above >= qc]
-        if len(triples) < 2:
-            return None
-        near = self.points(self.bracket(triples, self.is_stable))
-        return next((above for (_, above, _), point in near.items()
-                     if above > qc and point is not None and not self.is_stable(point)), None)
+        top = max(QC_CODES)
+        low, high = qc, None
+        hint = self.last_unstable
+        if hint is not None and qc < hint <= top:
+            if self.stable_at((fc, hint, nc)):
+                low = hint
+            else:
+                high = hint
+                if hint - 1 > qc and self.stable_at((fc, hint - 1, nc)):
+                    low = hint - 1
+        step = self.margin_codes + 1
+        while high is None:
+            probe = min(low + step, top)
+            if probe <= low:
+                return None
+            if not self.stable_at((fc, probe, nc)):
+                high = probe
+            elif probe == top:
+                return None
+            else:
+                low, step = probe, 2 * step
+        while high - low > 1:
+            middle = (low + high) // 2
+            if self.stable_at((fc, middle, nc)):
+                low = middle
+            else:
+                high = middle
+        self.last_unstable = high
+        return high
+
+    def stable_at(self, codes):
+        """Sign test at a set of codes, without its passband where the sign test can do alone.
+        A set whose passband cannot be measured counts as stable here, as in the picks."""
+        point = self.known.get(codes)
+        if point is None and (codes in self.known or self.stability is None):
+            point = self.points([codes])[codes]
+            return point is None or self.is_stable(point)
+        if point is not None:
+            return self.is_stable(point)
+        if codes not in self.tested:
+            self.tested[codes] = bool(self.stability(Probe(*codes)))
+        return self.tested[codes]
+
+
+@dataclass(frozen=True)
+class Probe:
+    """Codes for a sign test alone."""
+    fc: int
+    qc: int
+    nc: int
+
+    @property
+    def codes(self):
+        return self.fc, self.qc, self.nc
