@@ -13,9 +13,13 @@ from gustel import measure, spice  # noqa: E402
 from gustel.macro import TONE_EMF, print_figures  # noqa: E402
 from gustel.macro2 import top_option  # noqa: E402
 
+# The settled amplitude is the mean over the last 50 ns, which start 160 ns after release, four
+# times the slowest wake-up met at any corner. The run used to end at 305 ns. Its last 95 ns cost
+# both tops about 17 CPU-minutes a CI run, and the one-pole's wake-up at typical reads 26.78 ns
+# either way.
 RELEASE = 5e-9
-STOP = RELEASE + 300e-9
-SETTLED_FROM = RELEASE + 250e-9
+STOP = RELEASE + 210e-9
+SETTLED_FROM = RELEASE + 160e-9
 AC_AGREEMENT_DB = 0.5
 LINES = ("bn_gm", "bn_q", "bn_buf")
 

@@ -4,48 +4,49 @@
 * Each device is split in two halves so that bit 0 can send one half of its
 * current to vdd. That halves its transconductance and keeps the resistor and
 * source capacitance of a full unit, whose phase a smaller cell would not share.
-.subckt gustel_neut_pair gp gn dp dn splitp splitn en tailp tailn vdd vss
+* Bit 2 is one unit at mult = 2 rather than two units, and each side has one
+* enable switch. Every device adds to the run time of the macro transients, and
+* with the tail off in power-down one switch still leaves two off devices
+* between the pulled-up source and vss.
+.subckt gustel_neut_pair gp gn dp dn splitp splitn en tailp tailn vdd vss mult=1
 * 1 um a device at about 15 uA. The 0.4 um length is deliberate: the gate-source
 * capacitance then cancels most of the phase lead that the source capacitance
 * gives a degenerated pair at 2.44 GHz (2 um at 0.13 um left about 20 degrees).
-xinputpa dp gp sourcep vss sg13_lv_nmos w=0.5u l=0.4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xinputpb splitp gp sourcep vss sg13_lv_nmos w=0.5u l=0.4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xinputna dn gn sourcen vss sg13_lv_nmos w=0.5u l=0.4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xinputnb splitn gn sourcen vss sg13_lv_nmos w=0.5u l=0.4u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xinputpa dp gp sourcep vss sg13_lv_nmos w=0.5u l=0.4u ad=0.17p as=0.17p pd=1.68u ps=1.68u m={mult}
+xinputpb splitp gp sourcep vss sg13_lv_nmos w=0.5u l=0.4u ad=0.17p as=0.17p pd=1.68u ps=1.68u m={mult}
+xinputna dn gn sourcen vss sg13_lv_nmos w=0.5u l=0.4u ad=0.17p as=0.17p pd=1.68u ps=1.68u m={mult}
+xinputnb splitn gn sourcen vss sg13_lv_nmos w=0.5u l=0.4u ad=0.17p as=0.17p pd=1.68u ps=1.68u m={mult}
 
 * degeneration, about 11 k a half
 * Two halves, so the capacitance at the middle sits on the differential
 * virtual ground and only one half's end loads each source.
-xdegenp sourcep middle vss rppd w=0.5u l=20.5u b=0
-xdegenn middle sourcen vss rppd w=0.5u l=20.5u b=0
+xdegenp sourcep middle vss rppd w=0.5u l=20.5u b=0 m={mult}
+xdegenn middle sourcen vss rppd w=0.5u l=20.5u b=0 m={mult}
 
-* enable stacks, 1.2 um for the tail headroom at slow_cold
-xswitchpa sourcep en midp vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-xswitchpb midp en tailp vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-xswitchna sourcen en midn vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
-xswitchnb midn en tailn vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u
+* enable switches, about 20 mV at 15 uA
+xswitchp sourcep en tailp vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u m={mult}
+xswitchn sourcen en tailn vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u m={mult}
 
 * minimum, holds the sources at vdd when disabled
-xpullupp sourcep en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xpullupn sourcen en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xpullupp sourcep en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u m={mult}
+xpullupn sourcen en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u m={mult}
 .ends gustel_neut_pair
 
 * unit, a direct and a crossed pair on shared tails
 * Only one pair of a unit is enabled at a time, so they share the tails, which
 * halves the gate area on bn_n. The crossed pair's gate-drain capacitance also
 * cancels the direct pair's, so a unit couples the tanks only when enabled.
-.subckt gustel_neut_unit gp gn dp dn splitp splitn direct cross bn_n vdd vss
-xdirect gp gn dp dn splitp splitn direct tailp tailn vdd vss gustel_neut_pair
-xcross gp gn dn dp splitn splitp cross tailp tailn vdd vss gustel_neut_pair
+.subckt gustel_neut_unit gp gn dp dn splitp splitn direct cross bn_n vdd vss mult=1
+xdirect gp gn dp dn splitp splitn direct tailp tailn vdd vss gustel_neut_pair mult={mult}
+xcross gp gn dn dp splitn splitp cross tailp tailn vdd vss gustel_neut_pair mult={mult}
 * 10 uA/um line, narrow fingers carry about 15 uA
-xtailp tailp bn_n vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xtailn tailn bn_n vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xtailp tailp bn_n vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u m={mult}
+xtailn tailn bn_n vss vss sg13_lv_nmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u m={mult}
 .ends gustel_neut_unit
 
-* one direction, bits 2 to 0 as two units, one unit and a unit half into vdd
+* one direction, bits 2 to 0 as a double unit, a unit and a unit half into vdd
 .subckt gustel_neut_way gp gn dp dn direct2 direct1 direct0 cross2 cross1 cross0 bn_n vdd vss
-xbit2a gp gn dp dn dp dn direct2 cross2 bn_n vdd vss gustel_neut_unit
-xbit2b gp gn dp dn dp dn direct2 cross2 bn_n vdd vss gustel_neut_unit
+xbit2 gp gn dp dn dp dn direct2 cross2 bn_n vdd vss gustel_neut_unit mult=2
 xbit1 gp gn dp dn dp dn direct1 cross1 bn_n vdd vss gustel_neut_unit
 xbit0 gp gn dp dn vdd vdd direct0 cross0 bn_n vdd vss gustel_neut_unit
 .ends gustel_neut_way

@@ -213,3 +213,57 @@ In-band P1dB short of the stretch row
   (63.8 MHz) instead of qc 5 (56.7 MHz). A wider passband leans less on the array, so about
   1.2 dB of the 3.7 dB gained there comes from the code step. Every trim row held at every corner
   and on the 8 samples (trim bench, same day), and no second attempt was needed.
+
+Neutralizer cells with a phase lead
+  The first neutralizer pairs were 2 um by 0.13 um devices over rppd degeneration. At these
+  impedances the capacitance of the source nodes against the degeneration gave the cell's
+  transconductance a lead of about 20 degrees, and its quadrature part put 5.4 to 7.8 uS of loss
+  on each tank. The input devices are now 1 um wide and 0.4 um long, whose own gate-source
+  capacitance cancels most of that lead, and bit 0 is a whole unit with half of each device
+  draining into vdd rather than a smaller cell, whose rppd and junctions led even more. At full
+  code the reactive part is 0.6 to 6.2 uS over the corners (gustel_neut block deck).
+
+Two-pole trim's first Q code next to oscillation
+  The first pass brackets the Q code at which the flatness (centre gain minus the mean of the
+  gains 20 MHz either side) changes sign. With the neutralizer still at zero, the mode with less
+  loss sharpens into one narrow peak well before the other, and that peak reads as positive
+  flatness again, so the bisection landed on qc 23, one code under the first oscillating code,
+  instead of near qc 19. A passband narrower than 40 MHz now counts as past the crossing.
+
+Two-pole trim too slow
+  The first cut of the three-code trim took 104 analyses and 3.1 minutes at typical. Each sign
+  test was two AC analyses (one per tank), each with its own operating point, and the tie-break
+  after a cycle bisected for the first oscillating code separately for every set of its
+  neighbourhood. Now the first oscillating code is searched upwards from the last one found and
+  doubles its step otherwise, a sign test is inferred where the same fc and nc already hold a
+  stable set at a higher Q code or an unstable one at a lower one (the set the trim keeps is
+  always simulated), and later passes look two Q and neutralizer codes and one frequency code
+  either way. The sign test reads tank 1's impedance alone in 61 points around the point's
+  centre, because both modes load tank 1 when the tanks match, and the response takes 4 MHz
+  steps, which moved the ripple at the trimmed codes by 0.001 dB. A trim bench run at typical is
+  now 37 responses and 13 sign tests, 1.75 minutes with the same codes (signoff sim,
+  2026-12-21, beside two block decks).
+
+Neutralizer slowed every macro run
+  The first neutralizer was four units a direction (bit 2 as two), with two enable switches a
+  side, 223 transistors and 32 rppd in all. A 40 ns transient of gustel2 took 78.6 s with it
+  against 54.5 s with the neutralizer left out, which would have put a two-pole ring-down near
+  the 10-minute limit for one run. Bit 2 is now one unit at mult = 2 and each side has one
+  switch, which with the tail off in power-down still leaves two off devices in every path. That
+  is 155 transistors and 24 rppd, and the same transient takes 63.3 s. The LSB moved from 14.70
+  to 14.42 uS and full scale to 100.95 uS at typical (gustel_neut block deck).
+
+Ring-down floor run
+  The ring-down bench measured its numerical floor with a third transient, the quiet run at a
+  6 ps step, over the whole 212 ns. It was a third of every ring-down's CPU time, and on the
+  two-pole macro a ring-down came to about 11 CPU-minutes. The floor guards the envelope at
+  40 ns that the ratio divides by, so the floor run now stops at 62 ns and the floor is the
+  largest envelope of the difference between 40 and 60 ns after release. This applies to both
+  tops.
+
+Wake-up runs longer than needed
+  The wake-up bench ran 305 ns and took the settled amplitude from 255 ns on. The slowest
+  wake-up at any corner is under 40 ns, so the run now ends at 215 ns and the settled amplitude
+  is the mean from 165 ns on. That saves about 17 CPU-minutes a CI run over both tops, and the
+  one-pole's wake-up at typical is 26.78 ns either way (CI run of commit be304f3, and signoff sim
+  of the shorter run, 2026-12-21).

@@ -8,9 +8,10 @@ from .trim2 import Point2, Trim2, signed_step
 
 FIXTURE2 = spice.ROOT / "benches" / "fixture2.spice"
 
-# 2 MHz steps, fine enough for the ripple over the centre +-20 MHz and wide enough for the
-# rejection at 200 MHz from any centre the trim can reach
-SWEEP2 = (2.1e9, 2.8e9, 351)
+# 4 MHz steps, as the one-pole's, and wide enough for the rejection at 200 MHz from any centre
+# the trim can reach. Against 2 MHz steps the ripple at the trimmed codes moved by under 0.02 dB
+# and every AC point took half a second less.
+SWEEP2 = (2.1e9, 2.8e9, 176)
 # The sign test sweeps 150 MHz either side of the point's centre in 5 MHz steps. A mode with a
 # net conductance just below zero has a peak a few MHz wide, but its negative real part still
 # outweighs the other mode's positive one 2.5 MHz from that peak.
@@ -87,31 +88,29 @@ class Macro2(Macro):
             return None
         return Point2(fc, qc, nc, centre / 1e6, bandwidth / 1e6, ripple, tilt, flatness, None)
 
-    def impedances(self, fc, qc, nc, centre):
-        """Driving-point impedance of each tank around a centre frequency."""
-        found = {}
-        for tank in (1, 2):
-            output = self.session.folder / f"z{tank}_{fc}_{qc}_{nc}.txt"
-            output.unlink(missing_ok=True)
-            self.open().command([
-                *code_lines2(fc, qc, nc, self.vdd),
-                "alter @vemf[acmag]=0",
-                f"alter @iprobe1[acmag]={int(tank == 1)}", f"alter @iprobe2[acmag]={int(tank == 2)}",
-                f"ac lin {PROBE2[1]} {centre - PROBE2[0]} {centre + PROBE2[0]}",
-                f"let z = v(l{tank}p,l{tank}n)",
-                f"wrdata {output.name} real(z) imag(z)",
-                "destroy",
-            ])
-            probe = spice.read_table(output)
-            found[tank] = probe["real(z)"] + 1j * probe["imag(z)"]
-        return probe["frequency"], found[1], found[2]
-
     def stability(self, point):
-        """Sign test: the real part of each tank's impedance at its peaks."""
+        """Sign test: the real part of tank 1's driving-point impedance at each of its peaks.
+
+        Both modes of the pair load tank 1, because the tanks match within a few MHz and the
+        coupling is about 390 uS against that, so a mode with net negative conductance shows in
+        tank 1's impedance as it does in tank 2's. Reading tank 1 alone halves the cost of every
+        sign test, which is an AC analysis with its own operating point.
+        """
+        fc, qc, nc = point.fc, point.qc, point.nc
         # a bare set of codes from the search has no centre yet
-        centre = getattr(point, "centre", None) or ROW_CENTRE
-        freq, z11, z22 = self.impedances(point.fc, point.qc, point.nc, centre * 1e6)
-        return measure.coupled_stable(freq, z11, z22)
+        centre = (getattr(point, "centre", None) or ROW_CENTRE) * 1e6
+        output = self.session.folder / f"z_{fc}_{qc}_{nc}.txt"
+        output.unlink(missing_ok=True)
+        self.open().command([
+            *code_lines2(fc, qc, nc, self.vdd),
+            "alter @vemf[acmag]=0", "alter @iprobe1[acmag]=1", "alter @iprobe2[acmag]=0",
+            f"ac lin {PROBE2[1]} {centre - PROBE2[0]} {centre + PROBE2[0]}",
+            "let z = v(l1p,l1n)",
+            f"wrdata {output.name} real(z) imag(z)",
+            "destroy",
+        ])
+        probe = spice.read_table(output)
+        return measure.coupled_stable(probe["frequency"], probe["real(z)"] + 1j * probe["imag(z)"])
 
     def trim(self):
         search = Trim2(self.respond, stability=self.stability)

@@ -213,14 +213,17 @@ def _peaks(freq, impedance, what):
     return impedance, np.nonzero((middle > size[:-2]) & (middle >= size[2:]))[0] + 1
 
 
-def coupled_stable(freq, z11, z22):
-    """Sign test on a coupled pair from the driving-point impedance of each tank.
+def coupled_stable(freq, *impedances):
+    """Sign test on a coupled pair from the driving-point impedance of one tank or each.
 
     A mode with net negative conductance still peaks in an AC analysis, but the real part of
-    the tank's impedance at that peak is negative. Every peak of both tanks must read positive.
+    the tank's impedance at that peak is negative. Every peak of every tank given must read
+    positive.
     """
+    if not impedances:
+        raise MeasurementError("coupled_stable: no impedance")
     stable = True
-    for name, impedance in (("z11", z11), ("z22", z22)):
-        impedance, peaks = _peaks(freq, impedance, f"coupled_stable {name}")
+    for index, impedance in enumerate(impedances, 1):
+        impedance, peaks = _peaks(freq, impedance, f"coupled_stable z{index}{index}")
         stable = stable and bool(np.all(impedance.real[peaks] > 0))
     return stable

@@ -120,13 +120,14 @@ def test_flattest_q_of_the_pair():
 def test_sign_test_finds_a_negative_mode(mode):
     # a 0.1 mS tank; the chosen mode nets -10 uS and the other +210 uS
     coupling = -0.11e-3 if mode == "even" else 0.11e-3
+    # tank 1's impedance alone, as the trim reads it
     _, impedance = pair(0.1e-3, coupling - IN_PHASE)
-    assert measure.coupled_stable(FREQ, impedance, impedance) is False
+    assert measure.coupled_stable(FREQ, impedance) is False
 
     # the same mode at +10 uS
     coupling = -0.09e-3 if mode == "even" else 0.09e-3
     _, impedance = pair(0.1e-3, coupling - IN_PHASE)
-    assert measure.coupled_stable(FREQ, impedance, impedance) is True
+    assert measure.coupled_stable(FREQ, impedance) is True
 
 
 def test_sign_test_reads_both_tanks():
@@ -139,6 +140,8 @@ def test_sign_test_reads_both_tanks():
 
 def test_sign_test_rejects_bad_input():
     _, impedance = pair(FLATTEST, -IN_PHASE)
+    with pytest.raises(MeasurementError):
+        measure.coupled_stable(FREQ)
     with pytest.raises(MeasurementError):
         measure.coupled_stable(FREQ, impedance, None)
     with pytest.raises(MeasurementError):

@@ -141,7 +141,7 @@ let idd_full_uA = -(i(vforward) + i(vf1p) + i(vf1n) + i(vf2p) + i(vf2n))*1e6
 echo "idd_full_uA = $&idd_full_uA"
 let margin = 1
 foreach way xtank1to2 xtank2to1
-  foreach unit xbit2a xbit2b xbit1 xbit0
+  foreach unit xbit2 xbit1 xbit0
     foreach tail xtailp xtailn
       let edge = @n.xforward.{$way}.{$unit}.{$tail}.nsg13_lv_nmos[vds] - @n.xforward.{$way}.{$unit}.{$tail}.nsg13_lv_nmos[vdss]
       if edge < margin
@@ -153,7 +153,7 @@ end
 let tail_margin_mV = margin*1e3
 echo "tail_margin_mV = $&tail_margin_mV"
 let vdss_max = 0
-foreach unit xbit2a xbit2b xbit1 xbit0
+foreach unit xbit2 xbit1 xbit0
   let edge = @n.xforward.xtank1to2.{$unit}.xtailp.nsg13_lv_nmos[vdss]
   let vdss_max = edge gt vdss_max ? edge : vdss_max
   let edge = @n.xforward.xtank1to2.{$unit}.xtailn.nsg13_lv_nmos[vdss]
@@ -192,7 +192,7 @@ echo "lin_ratio = $&lin_ratio"
 
 * tail headroom at the bottom of the 0.3 V swing
 let low = 1
-foreach unit xbit2a xbit2b xbit1 xbit0
+foreach unit xbit2 xbit1 xbit0
   foreach tail tailp tailn
     let drain = vecmin(v(xforward.xtank1to2.{$unit}.{$tail}))
     let low = drain lt low ? drain : low
