@@ -15,7 +15,7 @@ from gustel.macro2 import top_option  # noqa: E402
 
 # The settled amplitude is the mean over the last 50 ns, which start 160 ns after release, four
 # times the slowest wake-up met at any corner. The run used to end at 305 ns. Its last 95 ns cost
-# both tops about 17 CPU-minutes a CI run, and the one-pole's wake-up at typical reads 26.78 ns
+# both tops about 17 CPU-minutes a CI run, and the one-pole's wake-up at typical reads 26.8 ns
 # either way.
 RELEASE = 5e-9
 STOP = RELEASE + 210e-9

@@ -265,5 +265,5 @@ Wake-up runs longer than needed
   The wake-up bench ran 305 ns and took the settled amplitude from 255 ns on. The slowest
   wake-up at any corner is under 40 ns, so the run now ends at 215 ns and the settled amplitude
   is the mean from 165 ns on. That saves about 17 CPU-minutes a CI run over both tops, and the
-  one-pole's wake-up at typical is 26.78 ns either way (CI run of commit be304f3, and signoff sim
+  one-pole's wake-up at typical is 26.8 ns either way (CI run of commit be304f3, and signoff sim
   of the shorter run, 2026-12-21).
