@@ -72,6 +72,11 @@ plots: setup pex
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) doc/plots.py typical
 
+# the two-pole's tanks uncoupled at the trimmed codes: centre and net conductance of each
+.PHONY: tank-match
+tank-match: setup pex
+	$(PYTHON) benches/tank_match.py --corner $(CORNER)
+
 # each block's deck and the trim at the crossing corners, outside CI
 .PHONY: crossings drift
 crossings: setup pex

@@ -25,6 +25,9 @@ xbuftwin l1p l1n twinp twinn bn_buf pd vdd vss gustel_buffer
 xtwinloadp twinp vss cap_cmim w=11.5u l=11.5u
 xtwinloadn twinn vss cap_cmim w=11.5u l=11.5u
 xtwinloadr twinp twinn vss rppd w=1u l=7.5u
+* the output pins' wiring, as cwireoutp and cwireoutn carry it for the followers
+cwiretwinp twinp vss 10f
+cwiretwinn twinn vss 10f
 
 * balancing load on tank 2: the input pair's cascodes
 * The cascodes and the pair below them at the input stage's size, both held off, so they
@@ -38,6 +41,9 @@ xtwinpairp twincasp vss twincommon vss sg13_lv_nmos w=30u l=0.13u ng=3 ad=7.2p a
 xtwinpairn twincasn vss twincommon vss sg13_lv_nmos w=30u l=0.13u ng=3 ad=7.2p as=7.2p pd=41.44u ps=41.44u
 * second off device under the pair, minimum
 xtwinfoot twincommon vss vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* The working cascodes load tank 1 with about 14 uS at 2.44 GHz (gustel_gm block deck at
+* typical), which the off ones do not, so 70 k across tank 2 stands in for it.
+xtwinloss l2p l2n vss rppd w=0.5u l=134.6u b=0
 
 * estimated wire loads
 * Each tank gets the one-pole's bus to its bank, array and pair or followers, and about 60 um

@@ -126,10 +126,10 @@ def two_pole(corner):
     axis.set_ylim(-40, None)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("gain, input pins to mixer input (dB)")
-    axis.set_title(f"Responses at {corner}, doc/plots.py trims: two-pole fc {fc} qc {qc} nc {nc}, "
-                   f"{result.point.centre:.1f} MHz, {result.point.bandwidth:.1f} MHz wide, "
-                   f"{result.point.ripple:.2f} dB ripple\n{blocks_label(cells_extracted(folder / 'gustel2'))}",
-                   fontsize=8)
+    axis.set_title(f"Two-pole and one-pole at {corner}, doc/plots.py trims, "
+                   f"{blocks_label(cells_extracted(folder / 'gustel2'))}\n"
+                   f"two-pole fc {fc} qc {qc} nc {nc}: {result.point.centre:.1f} MHz, "
+                   f"{result.point.bandwidth:.1f} MHz wide, {result.point.ripple:.2f} dB ripple", fontsize=8)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7, loc="lower center")
     save(figure, f"response2_{corner}.png")

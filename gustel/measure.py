@@ -213,6 +213,24 @@ def _peaks(freq, impedance, what):
     return impedance, np.nonzero((middle > size[:-2]) & (middle >= size[2:]))[0] + 1
 
 
+def resonance(freq, impedance):
+    """Resonance of one tank from its driving-point impedance: the frequency of the largest
+    |z|, refined by a parabola through the top three points, and the net conductance 1 / Re(z)
+    there."""
+    impedance, _ = _peaks(freq, impedance, "resonance")
+    freq = np.asarray(freq, dtype=float)
+    size = np.abs(impedance)
+    peak = int(np.argmax(size))
+    left, middle, right = size[peak - 1:peak + 2]
+    curve = left - 2 * middle + right
+    shift = 0.5 * (left - right) / curve if curve < 0 else 0.0
+    centre = freq[peak] + shift * (freq[peak + 1] - freq[peak])
+    real = float(np.interp(centre, freq, impedance.real))
+    if real <= 0:
+        raise MeasurementError("resonance: the tank's net conductance is not positive")
+    return centre, 1 / real
+
+
 def coupled_stable(freq, *impedances):
     """Sign test on a coupled pair from the driving-point impedance of one tank or each.
 

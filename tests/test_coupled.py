@@ -158,3 +158,21 @@ def test_sign_test_rejects_bad_input():
     _, rising = pair(FLATTEST, -IN_PHASE, below)
     with pytest.raises(MeasurementError):
         measure.coupled_stable(below, rising, rising)
+
+
+@pytest.mark.parametrize("centre, conductance", [(2.43e9, 0.29e-3), (2.45e9, 0.58e-3)])
+def test_resonance_of_one_tank(centre, conductance):
+    capacitance = 1.42e-12
+    inductance = 1 / ((2 * np.pi * centre) ** 2 * capacitance)
+    omega = 2 * np.pi * FREQ
+    impedance = 1 / (conductance + 1j * omega * capacitance + 1 / (1j * omega * inductance))
+    found, net = measure.resonance(FREQ, impedance)
+    assert found == pytest.approx(centre, abs=0.5e6)
+    assert net == pytest.approx(conductance, rel=0.01)
+
+
+def test_resonance_rejects_a_negative_tank():
+    omega = 2 * np.pi * FREQ
+    impedance = 1 / (-0.1e-3 + 1j * omega * 1.42e-12 + 1 / (1j * omega * 3e-9))
+    with pytest.raises(MeasurementError):
+        measure.resonance(FREQ, impedance)
