@@ -4,9 +4,9 @@ PYTHON ?= python3
 CORNER ?= typical
 BLOCKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
 
-.PHONY: all setup trim test unit signoff blocks plots clean
+.PHONY: all setup trim trim2 test unit signoff blocks plots clean
 
-all: model trim
+all: model trim trim2
 
 # Python packages the benches and tests import
 setup:
@@ -15,9 +15,12 @@ setup:
 # Runs outside signoff simulate the extracted Q array too (gustel/spice.py reads GUSTEL_QARRAY)
 export GUSTEL_QARRAY := build/pex/gustel_qarray.spice
 
-# main job: the trim at one corner, outside signoff
+# main job: the trims of both tops at one corner, outside signoff
 trim: setup pex
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/trim.py
+
+trim2: setup pex
+	SIGNOFF_CORNER=$(CORNER) SIGNOFF_DIR=build/run2 $(PYTHON) benches/trim2.py
 
 test: model unit signoff
 
