@@ -23,7 +23,7 @@ xinputnb splitn gn sourcen vss sg13_lv_nmos w=0.5u l=0.4u ad=0.17p as=0.17p pd=1
 xdegenp sourcep middle vss rppd w=0.5u l=20.5u b=0 m={mult}
 xdegenn middle sourcen vss rppd w=0.5u l=20.5u b=0 m={mult}
 
-* enable switches, about 20 mV at 15 uA
+* enable switches, one a side, 164 mV or more of tail margin at 0.3 V swing (block deck)
 xswitchp sourcep en tailp vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u m={mult}
 xswitchn sourcen en tailn vss sg13_lv_nmos w=1.2u l=0.13u ad=0.408p as=0.408p pd=3.08u ps=3.08u m={mult}
 

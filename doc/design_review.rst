@@ -212,3 +212,82 @@ again by reading and hand calculation.
        margin beside the settled one: 63.5 to 93.2 degrees after the fix (CI run of commit
        6fb2b19, 2026-12-21). The wake-up bench settles within 34.2 ns at slow_cold in the same
        run.
+
+Two-pole version
+----------------
+
+The two-pole plan (a second top, gustel2, with coupled coils and a neutralizer) had the same
+kind of review before its circuits were designed. Its findings follow, with the fix and the
+run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR-18
+     - high
+     - In a coupled pair the bandwidth follows the coupling k, and one Q code moves it by about
+       1 MHz. A trim that raised the Q code towards 60 MHz at k = 0.02 would climb until the
+       sign test stopped it, with 2 dB of ripple and under 3 codes of margin.
+     - gustel_coil2 takes k = 0.018, chosen once at typical. The trim sets the Q code for the
+       least ripple over the centre +-20 MHz, and the bandwidth is judged as a row.
+     - benches/trim2.py at every corner prints bw_mhz, ripple_db and osc_margin_codes against
+       their rows in signoff/gustel2.toml. In the CI run of commit
+       941d8ea (2026-12-21) the bandwidth is 59.2 to 60.8 MHz at every corner and over 8 samples,
+       the ripple 0.44 to 0.61 dB, and the trimmed code lies 4 to 6 codes below the first
+       oscillating code.
+   * - DR-19
+     - high
+     - With fc picked once at qc 0, the Q code near the top of its range at slow_hot and the
+       neutralizer's capacitance move the centre by up to 11 MHz, and the centre row fails.
+     - Every pass sets qc, then nc, then fc. The trim stops when no code moves, after at most
+       four passes, and a repeated set takes the set of its 2 x 2 x 2 neighbourhood with most
+       margin to the centre, ripple and oscillation rows (gustel/trim2.py).
+     - tests/test_trim2.py runs a three-code trim that cycles and checks the set it settles on
+       against margins worked out by hand. The trim bench at slow_hot and fast_cold prints the
+       centre: 2435.8 MHz at
+       slow_hot (qc 37) and 2444.2 MHz at fast_cold in the CI run of commit 941d8ea, and no
+       corner's trim cycled.
+   * - DR-20
+     - high
+     - A fault that reverses the whole neutralizer is the other polarity bit, which the trim
+       searches, so the trim would undo it and the fault would not be caught.
+     - The planted fault swaps coil 2's pins on the tank-2 to tank-1 cells only, which makes
+       the coupling non-reciprocal, and it must fail the ripple row.
+     - tests/faults/gustel2_coil2_swapped.patch in signoff/gustel2.toml, aimed at
+       ripple_corners. In the CI run of commit 941d8ea the trims on the
+       faulty copy end at 0.96 to 1.28 dB of ripple, over the 1 dB limit at typical, slow_hot and
+       fast_hot, so the fault is caught. The margin is thin, because the trim walks the Q code
+       down to a 65 to 74 MHz passband where the tilt weighs less.
+   * - DR-21
+     - medium
+     - Doubling the arrays and banks and adding dummies and the neutralizer gives 1.25 to 1.45
+       uA of power-down current on paper, over the 1 uA row.
+     - A budget from the one-pole's measured current, two off devices in every new path (the
+       neutralizer's enable switch and tail, the off twin of the input stage over a second off
+       device), and a deck at the leakiest codes with nc at full magnitude in both polarities.
+     - benches/powerdown2.sp at fast_hot with fc 31, qc 63 and nc 15, then nc 7, then every bit
+       clear. 0.451 uA with every bit clear and 0.447 uA
+       with nc 15 or nc 7 (CI run of commit 941d8ea), against the 1 uA row and the plan's
+       line-by-line 0.55 uA.
+   * - DR-22
+     - medium
+     - A dummy input pair biased from the shared vg_in doubles the vg_in loop's load to about
+       4.4 pF and costs about 18 degrees of the waking state's phase margin.
+     - The balancing load on tank 2 is the input stage's cascodes and pair held off, with an
+       rppd across the tank for the working cascodes' output conductance, so vg_in carries the
+       one gate network it was compensated for.
+     - tests/test_tops.py holds that only the bias block, the input stage and its wire load
+       touch vg_in in both tops, and signoff/gustel2.toml runs benches/vgloop.sp, the loop with
+       that load, at every corner. Phase margins are 63.5 to 100.0 degrees,
+       settled and waking (CI run of commit 941d8ea).
+
+Also checked and found sound in that review: the coils' mutual admittance and the neutralizing
+need of about 40 to 65 uS, which the neutralizer's range covers (the gustel_coil2 block deck reads
+-94.9 + j373.6 uS at typical, and the trims use 32 to 65 uS), the tank-match budget, and about
+34 dB of rejection at 200 MHz near k = 0.018.

@@ -9,8 +9,8 @@ from .trim2 import Point2, Trim2, signed_step
 FIXTURE2 = spice.ROOT / "benches" / "fixture2.spice"
 
 # 4 MHz steps, as the one-pole's, and wide enough for the rejection at 200 MHz from any centre
-# the trim can reach. Against 2 MHz steps the ripple at the trimmed codes moved by under 0.02 dB
-# and every AC point took half a second less.
+# the trim can reach. Against 2 MHz steps the ripple at the trimmed codes moved by 0.001 dB at
+# typical.
 SWEEP2 = (2.1e9, 2.8e9, 176)
 # The sign test sweeps 150 MHz either side of the point's centre in 5 MHz steps. A mode with a
 # net conductance just below zero has a peak a few MHz wide, but its negative real part still
@@ -18,7 +18,6 @@ SWEEP2 = (2.1e9, 2.8e9, 176)
 PROBE2 = (150e6, 61)
 
 RIPPLE_SPAN = 20e6
-ROW_RIPPLE = 1.0
 
 
 def code_lines2(fc, qc, nc, vdd):

@@ -22,10 +22,28 @@ powers down to leakage between receive windows and wakes within 150 ns.
   bias: ibias -> cascode mirrors -> tails of gm, qarray, buffer; pd gates them all
 ```
 
-## Results
+A second top, `gustel2`, is a two-pole filter built from the same blocks. Two such resonators
+sit on a pair of coils that couple with k = 0.018, which sets a 60 MHz passband at the flattest
+Q code and cuts a tone 200 MHz away by about 34 dB instead of the one-pole's 16 dB. The coils'
+series loss makes part of their coupling in phase with the tank voltage, which tilts the
+passband, so a neutralizer injects into each tank a current set by the other tank's voltage and
+a 4-bit code (nc3 the sign, nc[2:0] the size). Both tanks share fc and qc. A follower twin on
+tank 1 and the input stage's cascodes, held off, with an rppd for their output conductance on
+tank 2 make the tanks load alike.
+
+```
+ inp,inn -> gm -> [ tank 1: capbank, qarray, follower twin ] ~~ k ~~ [ tank 2: capbank, qarray, cascode twin ] -> buffer -> outp,outn
+                    l1p, l1n (coil 1, outside)        gustel_neut <-> both ways       l2p, l2n (coil 2, outside)
+                                             fc[4:0], qc[5:0] to both tanks; nc[3:0] to the neutralizer
+```
+
+![Two-pole response at typical beside the one-pole](doc/response2_typical.png)
+
+## Results, one-pole
 
 The macro figures come from `signoff run signoff/gustel.toml` in the CI run of 2026-12-21 on a
-clean clone of commit be304f3 (`.ci/run`, 16.4 minutes), which ended SIGNOFF PASS. The macro
+clean clone of commit 941d8ea (`.ci/run`, 34.9 minutes with all three configurations), which
+ended SIGNOFF PASS. The macro
 benches simulate the drawn Q array's extracted netlist and the schematics of the other five
 blocks (transistors with estimated wire loads); the Source column says "extracted array" for
 them. The vgloop deck simulates the bias and input-pair schematics, and the model rows come from
@@ -33,14 +51,17 @@ the Verilog-A model fitted at each corner in the same run. Mismatch figures are 
 fixed-seed samples at typical. The Q array's own rows come from `signoff run
 signoff/gustel_qarray.toml` in the same CI run, on the array's reduced extracted netlist alone.
 The input stage was scaled to 0.75 of its first size in commit e735d5c to raise the in-band
-P1dB, so the gain, the noise figure, the power and every trimmed figure differ from earlier
-runs (doc/failures.rst). Per-corner values are in `doc/datasheet.md`.
+P1dB, so the gain, the noise figure, the power and every trimmed figure differ from runs
+before it (doc/failures.rst). The corner figures equal those of the CI run of commit be304f3
+except the ring-down ratios. Those read the envelope at 200 ns near the numerical floor, and the
+shared bench fixture now lists its elements in another order, which also gives the mismatch
+samples new draws. Per-corner values are in `doc/datasheet.md`.
 
 | Row | Limit | Typical | Worst case | Source | Status |
 |---|---|---|---|---|---|
-| center, center_corners | 2430 to 2450 MHz | 2438.5 MHz | 2444.2 MHz (slow_cold), 2438.8 to 2439.4 MHz (8 samples) | extracted array | met |
-| bandwidth, bandwidth_corners | 50 to 70 MHz | 59.8 MHz | 57.4 MHz (slow_hot), 63.8 MHz (fast_cold), 59.2 to 63.5 MHz (8 samples) | extracted array | met |
-| ringdown, ringdown_corners | at most 0.1 | 9.5e-9 | 3.3e-8 (slow_hot), 4.2e-8 (typical, 4 samples) | extracted array | met |
+| center, center_corners | 2430 to 2450 MHz | 2438.5 MHz | 2444.2 MHz (slow_cold), 2438.4 to 2439.6 MHz (8 samples) | extracted array | met |
+| bandwidth, bandwidth_corners | 50 to 70 MHz | 59.8 MHz | 57.4 MHz (slow_hot), 63.8 MHz (fast_cold), 58.6 to 63.6 MHz (8 samples) | extracted array | met |
+| ringdown, ringdown_corners | at most 0.1 | 1.9e-9 | 1.3e-7 (slow_hot), 5.8e-8 (typical, 4 samples) | extracted array | met |
 | wakeup | at most 150 ns | 26.8 ns | 34.2 ns (slow_cold) | extracted array | met |
 | pd_current | at most 1 uA at fast_hot | | 0.239 uA (fast_hot, every bit clear) | extracted array | met |
 | power | at most 9 mW at typical | 4.94 mW | | extracted array | met |
@@ -57,43 +78,72 @@ The planted faults were caught in the same run: buffer_header_ungated by pd_curr
 fast_hot), qarray_bits_swapped by model_bw (47.3% at typical and 41.2% at slow_cold), and
 qarray_tail_open by the Q array's LVS. The Q array figures are from its own bench in the same CI
 run, at 5 corners and 8 samples each: steps between adjacent codes lie between 24.8 and 80.3 uS,
-and the LSB is 51 to 65 uS, the same as in the CI run of commit 2b10ed0. These samples are new draws, because the reduced netlist has neither
-the dummies nor the separate fingers of Magic's netlist that the earlier runs simulated. The
+and the LSB is 51 to 65 uS, the same as in the CI runs of commits 2b10ed0 and be304f3. The
 crossing runs (doc/crossings.md), the drift run (doc/drift.md) and the model's transistor check
 (`make model-check`, doc/datasheet.md) are outside CI and name their own runs.
 
+## Results, two-pole
+
+The two-pole figures come from `signoff run signoff/gustel2.toml` in the same CI run of commit
+941d8ea, which ended SIGNOFF PASS. Its rows are the project's own (signoff/gustel2.limits.toml),
+taken from the two-pole plan, because the specification sets no two-pole figures. Both tanks
+simulate the drawn Q array's extracted netlist, the other blocks are schematics with estimated
+wire loads, and the vgloop deck is the one-pole's, because gustel2 hangs the same load on vg_in
+(tests/test_tops.py). Per-corner values are in `doc/datasheet.md`.
+
+| Row | Limit | Typical | Worst case | Source | Status |
+|---|---|---|---|---|---|
+| center, center_corners | 2430 to 2450 MHz | 2445.1 MHz | 2435.8 MHz (slow_hot), 2435.1 to 2445.2 MHz (8 samples) | extracted arrays | met |
+| bandwidth, bandwidth_corners | 50 to 70 MHz | 60.8 MHz | 59.2 MHz (slow_hot), 59.7 to 60.8 MHz (8 samples) | extracted arrays | met |
+| ripple, ripple_corners | at most 1 dB over the centre +-20 MHz | 0.59 dB | 0.61 dB (slow_hot), 0.44 to 0.57 dB (8 samples) | extracted arrays | met |
+| rejection | at least 30 dB at 200 MHz | 33.8 dB | 33.8 dB (typical) | extracted arrays | met |
+| osc_margin | at least 3 Q codes | 6 | 4 (fast_cold) | extracted arrays | met |
+| ringdown | at most 0.1, pulse into tank 1 | 3.2e-8 | 3.7e-6 (slow_cold) | extracted arrays | met |
+| wakeup | at most 150 ns | 29.2 ns | 34.1 ns (slow_hot) | extracted arrays | met |
+| vg_loop_pm | at least 45 degrees, settled and at wake-up | 91.3 and 82.5 degrees | 63.5 degrees (slow_cold, wake-up) | schematic | met |
+| pd_current | at most 1 uA at fast_hot | | 0.451 uA (fast_hot, every bit clear) | extracted arrays | met |
+| power | at most 12 mW at typical | 9.19 mW | | extracted arrays | met |
+| gain | at least 0 dB at typical | 6.4 dB | | extracted arrays | met |
+
+The trimmed codes at typical are fc 13, qc 19 and nc 3 (+43 uS of neutralizing
+conductance), and every corner trims within two or three passes without a cycle. The noise
+figure estimate is 15.1 dB at typical (no row; the two-pole's tanks run at about half the
+one-pole's net conductance). The planted fault gustel2_coil2_swapped was caught by
+ripple_corners: with the neutralizer's tank-2 to tank-1 direction reversed the trims ended at
+0.96 to 1.28 dB, over the limit at typical, slow_hot and fast_hot, with 65 to 74 MHz of
+bandwidth. The neutralizer's own figures and the match of the two tanks are in the datasheet.
+
 ## Sign-off time
 
-CI runs the two configurations side by side, the macro's on every core and the Q array's on one
-(Makefile). The clean-clone run of commit 2b10ed0 took 24.3 minutes on this machine's 8 cores
-and 169 CPU-minutes of user time in all, against the specification's 30-minute aim and a
-budget of about 200 CPU-minutes. The clean-clone run of commit aefdfde, whose only changes
-after 2b10ed0 are a unit test, comments and documents, took 22.5 minutes and 157 CPU-minutes and
-gave every figure again. The run before this work (commit 6fb2b19) took 64.4 minutes and
-406 CPU-minutes. The clean-clone run of commit be304f3, after the input stage was scaled, took
-16.4 minutes while nothing else of this project ran on the machine. Its CPU time was not
-measured. A second clean-clone run, of commit 296f531 (netlist comments and documents changed
-after be304f3), took 15.8 minutes and 112 CPU-minutes of user time and wrote the same
-values.csv files for both configurations.
+CI runs the three configurations side by side: the Q array's on one core and each macro's on
+half of the rest (Makefile). The clean-clone run of commit 941d8ea took 34.9 minutes on this
+machine's 8 cores and 203.5 CPU-minutes of user time (2.5 of system time) in all, against the
+specification's 30-minute aim and a budget of about 200 CPU-minutes, so a 2-core machine would
+need about 105 minutes. Before the two-pole configuration came in, the clean-clone run of commit
+296f531 took 15.8 minutes and 112 CPU-minutes for the other two. To make room, the ring-down's
+floor run now stops at 62 ns and the wake-up run at 215 ns on both tops (doc/failures.rst).
+Earlier runs are in the history of this file.
 
-The table gives each bench's runs per CI and the time of one run at typical before this work
-(commit 55a6701) and after it (the code of commit 2b10ed0), from `signoff sim CONFIG BENCH
---corner typical --samples 0` on 2026-12-21. The trim was run alone. The ring-down, wake-up and
-model runs were run as before-and-after pairs at the same time, with up to seven ngspice
-processes on the machine, and each Q array run beside a run of the older set-up on Magic's
-netlist. Where a run uses two processes, its CPU time is given too. Inside the CI run of
-2b10ed0, with every core loaded, a trim took 0.8 to 1.7 minutes, a ring-down 6.6 to 12, a wake-up 6.3 to 7.1
-and a model run 1.6 to 2.4.
+The table gives each bench's runs per CI and the wall time of one run inside the CI run of
+941d8ea, with every core loaded, read from the run folders. The two-pole's runs are slower
+than the one-pole's because its netlist holds about twice the devices. The slowest two-pole run,
+a ring-down at slow_hot (12.5 minutes in CI), took 9.6 minutes and 11.5 CPU-minutes in its two
+processes when run alone with `signoff sim` (2026-12-22), with the same figures.
 
-| Bench | Configuration | Runs per CI | Minutes a run, before | Minutes a run, after |
-|---|---|---|---|---|
-| trim | gustel | 13: 5 corners, 8 samples at typical | 2.3 | 0.9 |
-| ringdown | gustel | 9: 5 corners, 4 samples at typical | 9.4 | 5.5, and 8.5 of CPU in two processes |
-| wakeup | gustel | 5 corners | 5.9 | 5.3 |
-| powerdown | gustel | 2: fast_hot, and again under buffer_header_ungated | 0.2 | 0.2 (unchanged) |
-| vgloop | gustel | 5 corners | 0.04 | 0.04 (unchanged) |
-| model | gustel | 10: 5 corners, and again under qarray_bits_swapped | 3.4, and 3.6 of CPU | 1.6, and 2.2 of CPU in two processes |
-| qarray | gustel_qarray | 40: 8 samples at each of 5 corners | 0.6 at typical, 1.5 at slow_cold | 0.2 at typical, 0.3 at slow_cold |
+| Bench | Configuration | Runs per CI | Minutes a run in CI |
+|---|---|---|---|
+| trim | gustel | 13: 5 corners, 8 samples at typical | 0.4 to 0.9 |
+| ringdown | gustel | 9: 5 corners, 4 samples at typical | 3.4 to 5.4, two processes |
+| wakeup | gustel | 5 corners | 2.7 to 2.8 |
+| powerdown | gustel | 2: fast_hot, and again under buffer_header_ungated | 0.1 |
+| vgloop | gustel | 5 corners | under 0.1 |
+| model | gustel | 10: 5 corners, and again under qarray_bits_swapped | 0.9 to 1.3, two processes |
+| trim | gustel2 | 18: 5 corners, 8 samples at typical, 5 corners under gustel2_coil2_swapped | 1.1 to 2.9, and 1.4 to 3.5 under the fault |
+| ringdown | gustel2 | 5 corners | 8.6 to 12.5, two processes |
+| wakeup | gustel2 | 5 corners | 6.1 to 7.4 |
+| powerdown | gustel2 | fast_hot | 0.2 |
+| vgloop | gustel2 | 5 corners | under 0.1 |
+| qarray | gustel_qarray | 40: 8 samples at each of 5 corners | 0.1 to 1.0 |
 
 The trim is the start of every trim, ring-down, wake-up and model run. It keeps one ngspice in
 pipe mode for the whole bench run, so the kit and the netlist load once, and it runs the lp-ln
@@ -102,9 +152,12 @@ operating points failed direct Newton at every trim point we looked at and ended
 stepping, so the points now start there (`noopiter`). Seeding the operating points from the run's first solution did
 not pay, because the bank's and the Q array's nodes follow the code bits (doc/failures.rst).
 The ring-down's three transients keep the 8 ps and 6 ps trapezoidal steps that
-tests/test_rlc.py holds, and the floor run now runs beside the pulse and quiet runs. The
-wake-up's single 305 ns transient at 8 ps cannot be split, and it is now the longest single
-ngspice process.
+tests/test_rlc.py holds, and the floor run runs beside the pulse and quiet runs up to 62 ns.
+The wake-up's single 215 ns transient at 8 ps cannot be split.
+
+The two-pole's trim (gustel/trim2.py) works the same way over three codes. At typical in the CI
+run of 941d8ea it took 34 responses and 13 sign tests, each sign test an AC analysis of tank 1's
+impedance, and the trim bench about 1.7 minutes.
 
 ## Q array layout
 
@@ -138,7 +191,7 @@ Two commands set up and run everything on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | Compiles the Verilog-A model, draws and extracts the Q array, then trims the filter at the typical corner and prints its response figures (`make CORNER=slow_cold` for another corner) |
+| `make` | Compiles the Verilog-A model, draws and extracts the Q array, then trims both tops at the typical corner and prints their response figures (`make CORNER=slow_cold` for another corner) |
 | `make test` | Compiles the model, runs the unit tests, draws and extracts the Q array, then runs `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs what these need and runs `make test`. Other targets, outside CI:
@@ -153,7 +206,8 @@ Two commands set up and run everything on a fresh machine:
 | `make drift` | Trims at 27 C and 1.20 V, holds the codes over temperature and supply (doc/drift.md) |
 | `make model` | Compiles `model/gustel.va` with OpenVAF into `build/gustel.osdi` |
 | `make model-check` | Fits the model at typical and runs the macro's transistors at the model's P1dB, 200 MHz desensitisation and 40 MHz two-tone levels, then prints the compression, desensitisation drop and IIP3 of both (`benches/model_check.py`, 4.9 minutes with two ngspice processes on 2026-12-21) |
-| `make plots` | The datasheet's plots: response, wake-up envelope, drift (from the results of `make drift` in `build/drift`) and the model's compression and intermodulation |
+| `make tank-match` | Trims the two-pole, then uncouples its coils and prints each tank's centre and net conductance with the neutralizer off (`benches/tank_match.py`) |
+| `make plots` | The datasheet's plots: response, the two-pole response beside the one-pole, wake-up envelope, drift (from the results of `make drift` in `build/drift`) and the model's compression and intermodulation |
 
 The project needs the `signoff` tool, ngspice 45, OpenVAF, KLayout with its Python module, Magic and
 Netgen (which signoff runs for DRC, LVS and extraction), Python 3 with NumPy and pytest, and the
@@ -172,6 +226,9 @@ which CI prints.
 | gustel_capbank | circuits/gustel_capbank.spice | Fixed MIM and 5 binary switched MIM bits a side with gated pull-ups |
 | gustel_qarray | circuits/gustel_qarray.spice, layout/qarray.py | Base of 5 unit cells, 4 binary groups of unit cells and 2 degenerated fractional cells, drawn as a common-centroid array with a dummy ring |
 | gustel_buffer | circuits/gustel_buffer.spice | NMOS source followers with mirrored sinks and power-down headers |
+| gustel2 | circuits/gustel2.spice | Two-pole top: input stage on tank 1, followers on tank 2, a bank and a Q array on each, the neutralizer, the balancing loads and the estimated wire loads |
+| gustel_coil2 | circuits/gustel_coil2.spice | Two gustel_coil windings with coupling k (0.018) between corresponding halves |
+| gustel_neut | circuits/gustel_neut.spice | Degenerated differential pairs in both directions between the tanks, direct and crossed pairs for the two signs, binary units for nc[2:0], power-down gating |
 | gustel (model) | model/gustel.va | Verilog-A model of the core with the macro's ports: tanh input transconductor and Q array, per-code capacitance and loss, power-down time constant, buffer pole. Fitted at each corner by the model bench |
 
 ## Ports
@@ -186,6 +243,9 @@ which CI prints.
 | qc[5:0] | input | Q code, 63 is the most negative conductance |
 | pd | input | Power-down, high is off |
 | ibias | input | 20 uA reference sourced into the pin; opened in power-down |
+
+`gustel2` has the same ports with lp and ln replaced by l1p, l1n (coil 1) and l2p, l2n (coil 2), and
+nc[3:0] added: nc3 sets the neutralizer's sign and nc[2:0] its size in steps of about 14 uS.
 
 ## Layout of the repository
 

@@ -52,8 +52,9 @@ Each corner trims its own codes. Corners are typical (tt, 1.20 V, 27 C), slow_co
 -20 C), slow_hot (ss, 1.08 V, 85 C), fast_cold (ff, 1.32 V, -20 C) and fast_hot (ff, 1.32 V,
 85 C), with the kit's worst-case resistors and capacitors at the slow corners and best-case at
 the fast ones. The table comes from the CI run of `signoff run signoff/gustel.toml` on a clean
-clone of commit be304f3 (2026-12-21, extracted array), after the input stage was scaled down for
-the in-band P1dB (doc/failures.rst).
+clone of commit 941d8ea (2026-12-21, extracted array), after the input stage was scaled down for
+the in-band P1dB (doc/failures.rst). Every figure but the ring-down ratio equals that of the CI
+run of commit be304f3.
 
 | Figure | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -70,23 +71,25 @@ the in-band P1dB (doc/failures.rst).
 | Frequency step at the trimmed codes (MHz) | 10.3 | 11.5 | 11.6 | 9.0 | 9.2 |
 | Largest bandwidth step next to the trimmed qc (MHz) | 7.0 | 6.9 | 6.2 | 8.0 | 7.4 |
 | Wake-up to within 1 dB (ns) | 26.8 | 34.2 | 33.5 | 23.1 | 24.2 |
-| Ring-down envelope ratio, 200 ns over 40 ns | 9.5e-09 | 2.0e-09 | 3.3e-08 | 3.6e-09 | 2.3e-08 |
+| Ring-down envelope ratio, 200 ns over 40 ns | 1.9e-09 | 2.8e-09 | 1.3e-07 | 2.0e-09 | 2.1e-09 |
 
 The noise figure row holds at typical alone. The estimate at slow_hot lies above 15 dB, because
 the input pair's gm is lowest there.
 
 The ring-down ratios are far below the 0.1 limit. At 57 to 64 MHz of bandwidth the envelope
 falls by e^-28 to e^-32 in 160 ns, so the 200 ns envelope of the pulse response lies at the
-simulator's numerical floor and the printed ratio measures that floor. The ringdown bench
-checks that the 40 ns envelope is at least 100 times the floor.
+simulator's numerical floor and the printed ratio measures that floor, which is why it moved
+between CI runs whose netlists list the same elements in another order. The ringdown bench
+checks that the 40 ns envelope is at least 100 times the floor, which it takes from a quiet run
+at a finer step between 40 and 60 ns.
 
 Power-down supply current at fast_hot is 0.239 uA (every code bit clear) and 0.237 uA (every
 bit set). The reference pin rises to vdd in power-down, and 23 nA of the bench's 20 uA mirror
 still flows into it.
 
-Over 8 fixed-seed mismatch samples at typical, each retrimmed, the centre lies between 2438.8
-and 2439.4 MHz and the bandwidth between 59.2 and 63.5 MHz. The ring-down ratio over 4 samples
-is at most 4.2e-08.
+Over 8 fixed-seed mismatch samples at typical, each retrimmed, the centre lies between 2438.4
+and 2439.6 MHz and the bandwidth between 58.6 and 63.6 MHz. The ring-down ratio over 4 samples
+is at most 5.8e-08.
 
 ## Trimming
 
@@ -254,6 +257,122 @@ and their intercept lies 0.7 dB above the model's.
 The compression plot is drawn by `doc/plots.py` from the model fitted at typical (2026-12-21,
 the circuits and model of commit e735d5c).
 
+## Two-pole version (gustel2)
+
+`gustel2` is a second top built from the same blocks. Tank 1 carries the input stage, a bank
+and a Q array, tank 2 a bank, a Q array and the followers, and each tank sits on one winding
+of a coupled coil pair outside the core. The coils couple with k = 0.018 between corresponding
+halves, which puts the even and odd modes about 44 MHz apart, so near the flattest Q code the
+-3 dB bandwidth follows k and one Q code moves it by about 1 MHz. The bandwidth is therefore
+set by the coil pair, and the Q code is trimmed for the flattest passband.
+
+The coils' series loss makes part of their mutual admittance in phase with the tank voltage
+(-94.9 uS against +j373.6 uS at typical, from the gustel_coil2 block deck, close to
+-2 k G_coil). That in-phase part gives the two modes different net conductances, so one peak
+of the passband rises and the other sinks. The neutralizer injects into each tank a current
+proportional to the other tank's voltage, the same in both directions as a reciprocal coupling
+must be. nc3 picks the sign, because the sign of the coils' coupling depends on how the receiver
+lays them out, and nc[2:0] the size in binary steps. Its cells are degenerated pairs, linear to
+within 3% of their small-signal transconductance at 0.3 V peak on the tank, which is the Q
+array's knee.
+
+The tanks share fc and qc, so they must match at the same codes. A follower twin loads tank 1
+as the followers load tank 2, into its own copy of the mixer-input model, and tank 2 carries the
+input stage's cascodes and pair held off, with a 70 kohm rppd for the working cascodes' output
+conductance. Nothing more hangs on vg_in than in the one-pole, so the vg_in loop keeps its
+compensation.
+
+![Two-pole response at typical beside the one-pole](response2_typical.png)
+
+The plot is drawn by `doc/plots.py` (`make plots`) from its own trims of both tops at typical
+with the extracted arrays (2026-12-21, the circuits of commit 4fba48b). The neutralizer off and
+reversed curves keep the trimmed fc and qc.
+
+### Ports
+
+The ports are those of gustel with lp and ln replaced and the neutralizer code added:
+
+| Port | Direction | Level | Meaning |
+|---|---|---|---|
+| l1p, l1n | inout | vdd DC | Tank 1, tied to coil 1 outside the core |
+| l2p, l2n | inout | vdd DC | Tank 2, tied to coil 2 outside the core |
+| nc[3:0] | input | CMOS | Neutralizer code: nc3 the sign, nc[2:0] the size |
+
+### Trimming
+
+Each pass sets qc for the least ripple over the centre +-20 MHz, then nc for the least tilt
+(the gain a third of the bandwidth below the centre minus that a third above), then fc for the
+centre, because qc and nc move the centre by up to a frequency step. The trim starts from the
+frequency code nearest 2.44 GHz at qc 0 with the neutralizer off and stops when no code moves,
+after at most four passes. A set of codes that repeats takes the set of its 2 x 2 x 2
+neighbourhood with most margin to the centre, ripple and oscillation rows. A code is never kept
+where the real part of tank 1's driving-point impedance is negative at a peak, which is how a
+mode with net negative conductance shows in an AC analysis.
+
+### Trimmed figures at each corner
+
+From `signoff run signoff/gustel2.toml` in the CI run of commit 941d8ea (2026-12-21) (both Q arrays extracted, the other blocks
+schematics with estimated wire loads).
+
+| Figure | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| Codes fc, qc, nc | 13, 19, 3 | 5, 12, 3 | 4, 37, 5 | 25, 8, 2 | 24, 30, 4 |
+| Centre (MHz) | 2445.1 | 2441.7 | 2435.8 | 2444.2 | 2437.1 |
+| Bandwidth (MHz) | 60.8 | 60.3 | 59.2 | 59.8 | 60.1 |
+| Ripple over the centre +-20 MHz (dB) | 0.59 | 0.51 | 0.61 | 0.57 | 0.58 |
+| Tilt (dB) | 0.13 | -0.07 | -0.19 | 0.25 | -0.06 |
+| Rejection at 200 MHz (dB) | 33.8 | 34.7 | 34.4 | 34.7 | 34.0 |
+| Gain, input pins to mixer input (dB) | 6.4 | 7.3 | 5.3 | 8.6 | 6.3 |
+| Q codes to the first that oscillates | 6 | 5 | 6 | 4 | 6 |
+| Active power (mW) | 9.19 | 6.85 | 8.19 | 10.45 | 12.05 |
+| Noise figure, estimate (dB) | 15.1 | 13.2 | 17.5 | 12.4 | 16.9 |
+| Ring-down ratio, 200 ns over 40 ns | 3.2e-8 | 3.7e-6 | 1.5e-8 | 2.8e-6 | 1.2e-7 |
+| Wake-up to within 1 dB (ns) | 29.2 | 31.7 | 34.1 | 26.6 | 28.9 |
+
+The 8 mismatch samples at typical trim to fc 13 or 14, qc 19 or 20 and nc 3, with centres of
+2435.1 to 2445.2 MHz, bandwidths of 59.7 to 60.8 MHz and 0.44 to 0.57 dB of ripple. The power and
+gain rows hold at typical alone, where the plan puts them, and the noise figure is printed with no
+row. The tanks run at about half the one-pole's net conductance, so the Q arrays' noise weighs
+more than in the one-pole.
+
+### Neutralizer
+
+The gustel_neut block deck (`make blocks`, or `python3 -m gustel.blocks gustel_neut --corner
+NAME`) drives one tank differentially around vdd and reads the current drawn from the other,
+on the circuit of commit 30e9423 (2026-12-21):
+
+| Figure | typical | slow_cold | slow_hot | fast_cold | fast_hot |
+|---|---|---|---|---|---|
+| Step (uS) | 14.4 | 13.8 | 13.0 | 16.1 | 14.8 |
+| Full scale each way (uS) | 101.0 | 96.7 | 90.8 | 112.5 | 103.6 |
+| Reactive part at full scale (uS) | 4.6 | 7.0 | 3.6 | 4.5 | 0.6 |
+| Describing function at 0.3 V over small signal | 0.978 | 0.974 | 0.975 | 0.979 | 0.979 |
+| Current at full code (uA) | 244 | 207 | 226 | 266 | 279 |
+| Tail margin with 0.3 V swing (mV) | 327 | 195 | 164 | 487 | 459 |
+
+The two directions agree to within 1e-9 uS and every step is equal. The plan asked for at
+least +-100 uS in steps of at most 15 uS. That holds at typical and fast_hot. fast_cold steps
+by 16.1 uS, and slow_cold and slow_hot reach 96.7 and 90.8 uS, while the trims there use at
+most five steps (signoff/pending).
+
+### Tank match
+
+`make tank-match` trims the two-pole at typical, then sets the coils' coupling to 1e-9 and
+reads each tank's driving-point impedance with the neutralizer off. At the trimmed codes (fc 13,
+qc 19) tank 1 resonates at 2446.5 MHz with 317.7 uS of net conductance and tank 2 at 2445.0 MHz
+with 320.9 uS (2026-12-21), against the plan's 3 MHz and 20 uS. Before the rppd stood in for
+the cascodes' output conductance the two differed by 19.9 uS.
+
+### Power-down, wake-up and the vg_in loop
+
+With pd high the two-pole draws 0.451 uA at fast_hot with every bit clear and 0.447 uA with
+fc 31, qc 63 and nc at full size in either sign (benches/powerdown2.sp in the CI run above), against
+the plan's line-by-line 0.55 uA and the 1 uA row. The neutralizer's own share is about 0.05 uA
+(block deck at fast_hot). A -45 dBm centre tone is within 1 dB of its final amplitude 26.6 to
+34.1 ns after pd falls, and the settled amplitude agrees with the AC gain within 0.05 dB. The
+vg_in loop carries the same load as in the one-pole and keeps 63.5 to 100.0 degrees of phase
+margin, settled and waking, at every corner.
+
 ## Layout
 
 The Q array is the drawn block: 22 unit slots in two rows, placed common-centroid inside a ring
@@ -278,3 +397,13 @@ The picture is rendered from the GDS by `layout/render.py` (`make layout-png`).
 - The input pair's tail keeps less than the plan's 50 mV of headroom at slow_hot (36 mV) and at
   the slow_hot_bcs crossing (12.5 mV), both from `benches/crossings.py` on the circuits of
   commit e735d5c with the extracted array (2026-12-21). Every row still holds (doc/crossings.md).
+- The two-pole's neutralizer is simulated from its schematic with estimated wire loads; it is
+  not drawn. Its range and step meet the plan at typical and fast_hot only (see above and
+  signoff/pending).
+- The two-pole's planted fault (gustel2_coil2_swapped) fails its ripple row by 0.05 to 0.28 dB
+  at three corners and passes at two, because the trim walks the Q code down to a wide
+  passband where the tilt weighs less. Its bandwidth and rejection miss their rows by far more.
+- The two-pole has no Verilog-A model, and it has not been run at the crossing corners or held
+  over temperature: `make crossings`, `make drift` and the model benches cover the one-pole
+  alone. The plan expects a held two-pole trim to oscillate after roughly 15 to 20 K of cooling,
+  which no run here has measured.
