@@ -218,20 +218,24 @@ Neutralizer cells with a phase lead
   The first neutralizer pairs were 2 um by 0.13 um devices over rppd degeneration. At these
   impedances the capacitance of the source nodes against the degeneration gave the cell's
   transconductance a lead of about 20 degrees, and its quadrature part put 5.4 to 7.8 uS of loss
-  on each tank. The input devices are now 1 um wide and 0.4 um long, whose own gate-source
+  on each tank (gustel_neut block deck on that first cut, 2026-12-21, not kept). The input devices are now 1 um wide and 0.4 um long, whose own gate-source
   capacitance cancels most of that lead, and bit 0 is a whole unit with half of each device
   draining into vdd rather than a smaller cell, whose rppd and junctions led even more. At full
-  code the reactive part is 0.6 to 6.2 uS over the corners (gustel_neut block deck).
+  code the reactive part is 0.6 to 7.0 uS over the corners (gustel_neut block deck on the
+  circuit of commit 30e9423, 2026-12-21).
 
 Two-pole trim's first Q code next to oscillation
   The first pass brackets the Q code at which the flatness (centre gain minus the mean of the
   gains 20 MHz either side) changes sign. With the neutralizer still at zero, the mode with less
   loss sharpens into one narrow peak well before the other, and that peak reads as positive
   flatness again, so the bisection landed on qc 23, one code under the first oscillating code,
-  instead of near qc 19. A passband narrower than 40 MHz now counts as past the crossing.
+  instead of near qc 19 (trim bench at typical with a behavioural stand-in for the neutralizer,
+  before the neutralizer was designed, 2026-12-21). A passband narrower than 40 MHz now counts as
+  past the crossing.
 
 Two-pole trim too slow
-  The first cut of the three-code trim took 104 analyses and 3.1 minutes at typical. Each sign
+  The first cut of the three-code trim took 104 analyses and 3.1 minutes at typical (the same
+  stand-in run). Each sign
   test was two AC analyses (one per tank), each with its own operating point, and the tie-break
   after a cycle bisected for the first oscillating code separately for every set of its
   neighbourhood. Now the first oscillating code is searched upwards from the last one found and
@@ -247,16 +251,18 @@ Two-pole trim too slow
 Neutralizer slowed every macro run
   The first neutralizer was four units a direction (bit 2 as two), with two enable switches a
   side, 223 transistors and 32 rppd in all. A 40 ns transient of gustel2 took 78.6 s with it
-  against 54.5 s with the neutralizer left out, which would have put a two-pole ring-down near
+  against 54.5 s with a behavioural stand-in in its place (2026-12-21, typical, run side by
+  side), which would have put a two-pole ring-down near
   the 10-minute limit for one run. Bit 2 is now one unit at mult = 2 and each side has one
   switch, which with the tail off in power-down still leaves two off devices in every path. That
   is 155 transistors and 24 rppd, and the same transient takes 63.3 s. The LSB moved from 14.70
-  to 14.42 uS and full scale to 100.95 uS at typical (gustel_neut block deck).
+  to 14.42 uS and full scale to 100.95 uS at typical (gustel_neut block deck, 2026-12-21).
 
 Ring-down floor run
   The ring-down bench measured its numerical floor with a third transient, the quiet run at a
-  6 ps step, over the whole 212 ns. It was a third of every ring-down's CPU time, and on the
-  two-pole macro a ring-down came to about 11 CPU-minutes. The floor guards the envelope at
+  6 ps step, over the whole 212 ns, which is about 40% of a ring-down's time steps. Even with
+  the shorter floor run a two-pole ring-down took 11.2 CPU-minutes at typical beside six other
+  runs (signoff sim, 2026-12-21). The floor guards the envelope at
   40 ns that the ratio divides by, so the floor run now stops at 62 ns and the floor is the
   largest envelope of the difference between 40 and 60 ns after release. This applies to both
   tops.
