@@ -18,14 +18,13 @@ RELEASE = 2e-9
 PULSE_AFTER = 20e-9
 EARLY = 40e-9
 LATE = 200e-9
-STOP = RELEASE + LATE + 10e-9
+# The envelope at a time is taken over the period that ends there, so the runs stop just after it.
+STOP = RELEASE + LATE + 1e-9
 PULSE_AMPS = 100e-6
-FLOOR_STEP = 6e-12
-# The floor run covers the early window only. Its step is the finest of the three, so running
-# it to the end cost a third of every ring-down's CPU time, and the floor guards the envelope at
-# 40 ns, which the ratio divides by.
-FLOOR_UNTIL = 60e-9
-FLOOR_STOP = RELEASE + FLOOR_UNTIL + 2e-9
+# The floor is the quiet run against a second quiet run at a coarser step, over the whole window
+# from 40 to 200 ns. The trapezoidal error grows with the square of the step, so at 12 ps the
+# difference is larger than against a finer run, and the floor run is the cheapest of the three.
+FLOOR_STEP = 12e-12
 
 
 def pulse(amps):
@@ -37,7 +36,7 @@ def main():
     codes, figures = macro.trimmed()
     centre = figures["centre"]
 
-    # pulse and quiet runs on one grid in one session; the quiet run on a finer grid, which
+    # pulse and quiet runs on one grid in one session; the quiet run on a coarser grid, which
     # measures the floor, runs beside them in its own process
     sources = [
         f"vpd pdsrc 0 pulse({macro.vdd} 0 {RELEASE} 100p 100p 1 2)",
@@ -52,15 +51,15 @@ def main():
         "{tran}",
         "wrdata quiet.txt v(outp,outn)",
     ]
-    finer = [
+    coarser = [
         "save outp outn",
         "{tran}",
-        "wrdata finer.txt v(outp,outn)",
+        "wrdata coarser.txt v(outp,outn)",
     ]
     decks = {
         "ringdown": macro.transient(codes, sources, control, STOP),
-        "floor": macro.transient(codes, [*sources[:2], *macro.probe_sources(f"pulse({pulse(0)})")], finer,
-                                 FLOOR_STOP, FLOOR_STEP),
+        "floor": macro.transient(codes, [*sources[:2], *macro.probe_sources(f"pulse({pulse(0)})")], coarser,
+                                 STOP, FLOOR_STEP),
     }
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = [pool.submit(macro.session.run, body, name=name) for name, body in decks.items()]
@@ -68,7 +67,7 @@ def main():
             run.result()
 
     folder = macro.session.folder
-    runs = {name: spice.read_table(folder / f"{name}.txt") for name in ("pulse", "quiet", "finer")}
+    runs = {name: spice.read_table(folder / f"{name}.txt") for name in ("pulse", "quiet", "coarser")}
     step = 1 / (centre * 32)
     grid = np.arange(0, STOP, step)
     wave = {name: np.interp(grid, run["time"], run["v(outp,outn)"]) for name, run in runs.items()}
@@ -76,9 +75,8 @@ def main():
     times, response = measure.envelope(grid, wave["pulse"] - wave["quiet"], centre)
     early = measure.value_at(times, response, RELEASE + EARLY)
     late = measure.value_at(times, response, RELEASE + LATE)
-    shared = grid <= runs["finer"]["time"][-1]
-    floor_times, numerical = measure.envelope(grid[shared], (wave["quiet"] - wave["finer"])[shared], centre)
-    window = (floor_times >= RELEASE + EARLY) & (floor_times <= RELEASE + FLOOR_UNTIL)
+    floor_times, numerical = measure.envelope(grid, wave["quiet"] - wave["coarser"], centre)
+    window = (floor_times >= RELEASE + EARLY) & (floor_times <= RELEASE + LATE)
     floor = float(np.max(numerical[window]))
 
     print_figures({

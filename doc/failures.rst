@@ -260,12 +260,18 @@ Neutralizer slowed every macro run
 
 Ring-down floor run
   The ring-down bench measured its numerical floor with a third transient, the quiet run at a
-  6 ps step, over the whole 212 ns, which is about 40% of a ring-down's time steps. Even with
-  the shorter floor run a two-pole ring-down took 11.2 CPU-minutes at typical beside six other
-  runs (signoff sim, 2026-12-21). The floor guards the envelope at
-  40 ns that the ratio divides by, so the floor run now stops at 62 ns and the floor is the
-  largest envelope of the difference between 40 and 60 ns after release. This applies to both
-  tops.
+  6 ps step, over the whole 212 ns, which is about 40% of a ring-down's time steps. To save CPU
+  the floor run was then stopped at 62 ns, with the floor read between 40 and 60 ns only. That
+  eased the check, because a floor that grows late in the run went unseen. The floor is now read
+  over the whole 40 to 200 ns again, against a quiet run at a 12 ps step instead of 6 ps. The
+  trapezoidal error grows with the square of the step, so the coarser run differs more from the
+  8 ps quiet run and the floor comes out larger. At typical the largest floor between 40 and
+  200 ns is 4.4e-10 V against 12 ps and 1.5e-10 V against 6 ps for the one-pole, and 9.4e-10 V
+  against 3.3e-10 V for the two-pole, both at the start of the window (trim at typical, then the
+  three quiet transients to 212 ns, 2026-12-22). The 12 ps run to 203 ns costs about 0.7 of a
+  6 ps run to 62 ns more, where the 6 ps run over the whole window would have cost 2.2 times
+  more. All three runs now stop 1 ns after the 200 ns point, because the envelope there is taken
+  over the period that ends at it, which also saves about 4% of each run.
 
 Wake-up runs longer than needed
   The wake-up bench ran 305 ns and took the settled amplitude from 255 ns on. The slowest
