@@ -55,19 +55,19 @@ def count_devices(session):
 class Macro:
     fixture = FIXTURE
 
-    def __init__(self, session=None):
+    def __init__(self, session=None, vdd=None, temp=None):
         self.session = session or spice.Session()
-        self.vdd = spice.supply(self.session.corner)
-        self.temp = spice.temperature(self.session.corner)
+        self.vdd = spice.supply(self.session.corner) if vdd is None else float(vdd)
+        self.temp = spice.temperature(self.session.corner) if temp is None else float(temp)
         self.responses = {}
         self.pipe = None
 
     def parameters(self, fc=0, qc=0):
         return f".param fcode={fc} qcode={qc}"
 
-    def body(self, sources, control):
+    def body(self, sources, control, codes=()):
         return "\n".join([
-            self.parameters(),
+            self.parameters(*codes),
             f".include {self.fixture}",
             *sources,
             ".control",
@@ -147,8 +147,12 @@ class Macro:
         return {pair: point if point is None else replace(point, stable=self.stability(point))
                 for pair, point in found.items()}
 
+    def search(self):
+        """A trim search on this macro's AC points, with its cache empty."""
+        return Trim(self.respond, centre=ROW_CENTRE, bandwidth=ROW_BANDWIDTH, stability=self.stability)
+
     def trim(self):
-        search = Trim(self.respond, centre=ROW_CENTRE, bandwidth=ROW_BANDWIDTH, stability=self.stability)
+        search = self.search()
         return search, search.run()
 
     def figures_at(self, fc, qc):

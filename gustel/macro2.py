@@ -27,8 +27,8 @@ def code_lines2(fc, qc, nc, vdd):
 
 
 class Macro2(Macro):
-    def __init__(self, session=None):
-        super().__init__(session or spice.Session(top="gustel2"))
+    def __init__(self, session=None, vdd=None, temp=None):
+        super().__init__(session or spice.Session(top="gustel2"), vdd, temp)
 
     fixture = FIXTURE2
 
@@ -111,9 +111,8 @@ class Macro2(Macro):
         probe = spice.read_table(output)
         return measure.coupled_stable(probe["frequency"], probe["real(z)"] + 1j * probe["imag(z)"])
 
-    def trim(self):
-        search = Trim2(self.respond, stability=self.stability)
-        return search, search.run()
+    def search(self):
+        return Trim2(self.respond, stability=self.stability)
 
     def figures_at(self, fc, qc, nc):
         """Passband figures, centre gain and rejection at 200 MHz at one set of codes."""
@@ -138,12 +137,13 @@ class Macro2(Macro):
         return figures
 
 
-def for_top(name):
-    """The bench fixture of a macro top, for benches that serve both."""
+def for_top(name, **options):
+    """The bench fixture of a macro top, for benches that serve both. The options (session, vdd,
+    temp) go to the macro."""
     if name == "gustel2":
-        return Macro2()
+        return Macro2(**options)
     if name == "gustel":
-        return Macro()
+        return Macro(**options)
     raise spice.SimulationError(f"no macro top named {name!r}")
 
 

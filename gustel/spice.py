@@ -167,7 +167,7 @@ def leaf_netlist(leaf):
 class Session:
     """One run folder. Under signoff it takes the header and cells that signoff wrote."""
 
-    def __init__(self, folder=None, corner=None, top="gustel"):
+    def __init__(self, folder=None, corner=None, top="gustel", header=None):
         if top not in TOPS:
             raise SimulationError(f"no macro top named {top!r}")
         self.top = top
@@ -175,7 +175,11 @@ class Session:
         self.folder = Path(folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run").resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.corner = corner or corner_name()
-        if os.environ.get("SIGNOFF_HEADER") and corner is None:
+        if header is not None:
+            self.header = Path(header).resolve()
+            if not self.header.exists():
+                raise SimulationError(f"no header file {self.header}")
+        elif os.environ.get("SIGNOFF_HEADER") and corner is None:
             self.header = Path(os.environ["SIGNOFF_HEADER"])
         else:
             self.header = self.folder / "header.spice"

@@ -165,6 +165,13 @@ class Trim:
             raise TrimError(f"no stable pair near {pairs}")
         return best.fc, best.qc
 
+    def stable_at(self, pair):
+        """Sign test at a pair through its response, which gives the centre it reads at."""
+        point = self.points([pair])[pair]
+        if point is None:
+            raise TrimError(f"no passband at {pair} to run the sign test at")
+        return self.is_stable(point)
+
     def first_unstable(self, fc, qc):
         """The lowest Q code above qc that is unstable at fc, or None up to the top code.
 
