@@ -60,6 +60,32 @@ Held trim oscillates on cooling
   zero after about 40 K. No circuit fix was made. The receiver must retrim within
   6 K and 100 mV of the last trim (doc/drift.md, ``make drift``).
 
+Held trim misses the held rows at the far corners
+  The held bench trims once at 1.20 V and 27 C on each corner's process and passives and keeps
+  the codes at the corner's own supply and temperature (`signoff sim signoff/gustel.toml held
+  --corner NAME` and the same for gustel2, bench of commit d1d7412 on the circuits of commit
+  aed758f, 2026-12-22). Both tops meet every held row at typical and miss some at every other
+  corner, while the held centre stays between 2431.6 and 2445.1 MHz:
+
+  ==================  =========  =========  =========  =========
+  Held figure         slow_cold  slow_hot   fast_cold  fast_hot
+  ==================  =========  =========  =========  =========
+  one-pole bw (MHz)   4.2        159.1      24.7       137.6
+  one-pole margin     1          28         -2         22
+  two-pole bw (MHz)   57.4       98.1       61.4       88.7
+  two-pole ripple     1.90 dB    0.56 dB    0.96 dB    0.67 dB
+  two-pole margin     -3         24         -6         18
+  ==================  =========  =========  =========  =========
+
+  The margin counts Q codes from the held code to the lowest that oscillates. The cause is the
+  one doc/drift.md found. The coil's loss follows its 3800 ppm/K while the Q array's current is
+  fixed, so the net conductance falls on cooling and rises on heating. Note that the two-pole
+  at slow_cold and fast_cold passes the held bandwidth and ripple rows with a mode that
+  oscillates, because an AC analysis shows a negative conductance as the same passband as a
+  positive one, so only held_osc_margin catches it. No circuit fix has been made yet. The
+  shaped Q bias of the architecture's held-trim plan is the intended fix, and these runs are its
+  baseline.
+
 Input pair headroom at low supply
   At ff, 85 C and 1.08 V with best-case rppd, vg_in falls to 0.743 V (0.887 V at fast_hot),
   because the replica resistor runs low and the vg_in follower's offset above its target
