@@ -92,7 +92,7 @@ def main():
     print(f"note: tail margin of the unit tail on {held.ARRAY_INSTANCE[top]}.{net}, Vdsat from a replica on bn_q")
     if not result.stable:
         print("note: the held Q code oscillates here, so bw_mhz is the AC width of a passband with net "
-              "negative conductance and osc_margin_codes is zero or negative")
+              "negative conductance and osc_margin_codes is negative")
     if result.lowest is None:
         print("note: no Q code up to 63 oscillates at the held codes")
 

@@ -71,13 +71,14 @@ Held trim misses the held rows at the far corners
   Held figure         slow_cold  slow_hot   fast_cold  fast_hot
   ==================  =========  =========  =========  =========
   one-pole bw (MHz)   4.2        159.1      24.7       137.6
-  one-pole margin     1          28         -2         22
+  one-pole margin     1          28         -3         22
   two-pole bw (MHz)   57.4       98.1       61.4       88.7
   two-pole ripple     1.90 dB    0.56 dB    0.96 dB    0.67 dB
-  two-pole margin     -3         24         -6         18
+  two-pole margin     -4         24         -7         18
   ==================  =========  =========  =========  =========
 
-  The margin counts Q codes from the held code to the lowest that oscillates. The cause is the
+  The margin counts Q codes from the held code to the lowest that oscillates, and when the held
+  code oscillates itself, minus the codes down to the highest stable one. The cause is the
   one doc/drift.md found. The coil's loss follows its 3800 ppm/K while the Q array's current is
   fixed, so the net conductance falls on cooling and rises on heating. Note that the two-pole
   at slow_cold and fast_cold passes the held bandwidth and ripple rows with a mode that

@@ -71,8 +71,13 @@ def lowest_unstable(stable_at, held, top=TOP_QC):
 
 
 def osc_margin(lowest, held, top=TOP_QC):
-    """Codes from the held code to the lowest that oscillates; zero or less when the held one does."""
-    return (top + 1 if lowest is None else lowest) - held
+    """Codes from the held code up to the lowest that oscillates. When the held code oscillates
+    itself, minus the codes down to the highest stable one, so the figure is never zero."""
+    if lowest is None:
+        return top + 1 - held
+    if lowest > held:
+        return lowest - held
+    return lowest - 1 - held
 
 
 def with_qc(codes, qc):

@@ -31,7 +31,7 @@ def counted(threshold, calls):
 
 
 @pytest.mark.parametrize("held_qc, threshold, margin", [
-    (20, 25, 5), (20, 21, 1), (20, 20, 0), (20, 17, -3), (0, 0, 0), (5, 0, -5), (63, 63, 0), (62, 63, 1)])
+    (20, 25, 5), (20, 21, 1), (20, 20, -1), (20, 17, -4), (0, 0, -1), (5, 0, -6), (63, 63, -1), (62, 63, 1)])
 def test_margin_counts_from_the_held_code(held_qc, threshold, margin):
     calls = []
     lowest = held.lowest_unstable(counted(threshold, calls), held_qc)
@@ -43,7 +43,7 @@ def test_margin_counts_from_the_held_code(held_qc, threshold, margin):
 
 def test_margin_is_negative_when_the_held_code_oscillates():
     lowest = held.lowest_unstable(counted(12, []), 19)
-    assert held.osc_margin(lowest, 19) == -7
+    assert held.osc_margin(lowest, 19) == -8
 
 
 @pytest.mark.parametrize("held_qc", [0, 19, 63])
@@ -125,7 +125,7 @@ def test_codes_do_not_move_between_trim_and_evaluation():
     assert result.trim_figures["centre"] == pytest.approx(2441.0e6)
     assert not result.stable
     assert result.lowest == 18
-    assert result.margin == -2
+    assert result.margin == -3
     assert trim_macro.closed and corner.closed
 
 
