@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Drift with the codes held: trim at 1.20 V and 27 C, then move temperature and supply."""
+"""Drift with the codes held: trim at 1.20 V and 27 C, then move temperature and supply (either top)."""
 
 import argparse
 import json
@@ -13,21 +13,24 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from gustel import held as held_trim  # noqa: E402
 from gustel import macro as macro_module  # noqa: E402
+from gustel import macro2 as macro2_module  # noqa: E402
 from gustel import measure, spice  # noqa: E402
 from gustel.drift import edge, onset  # noqa: E402
-from gustel.macro import Macro  # noqa: E402
-from gustel.trim import Trim  # noqa: E402
+from gustel.macro2 import for_top  # noqa: E402
 
 # each MOS process with the passive corner the lock pairs it with
 PASSIVES = {"tt": "typ", "ss": "wcs", "ff": "bcs"}
-TRIM_VDD = 1.20
-TRIM_TEMP = 27
+TRIM_VDD = held_trim.TRIM_VDD
+TRIM_TEMP = int(held_trim.TRIM_TEMP)
 TEMPERATURES = [-20, -10, 0, 10, 20, 27, 30, 40, 50, 60, 70, 80, 85]
 SUPPLIES = [1.08, 1.32]
 
 # held-code sweeps resolve passbands down to a few MHz near the onset of oscillation
 DRIFT_POINTS = 1101
+# the two-pole's sweep at 1 MHz steps over its own span
+DRIFT_POINTS2 = 701
 
 # wake-up at the coldest point: release, then a ring-down kick, because ngspice devices are
 # silent in transient and an unstable tank would otherwise wait for numerical noise to start
@@ -37,6 +40,8 @@ KICK_AMPS = 100e-6
 STOP = RELEASE + 400e-9
 EARLY = RELEASE + 40e-9
 LATE_FROM = STOP - 50e-9
+# a held trim rings down when its late envelope is under this share of the envelope after the kick
+RING_DOWN = 0.1
 
 LEFT_OVER = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER",
              "SIGNOFF_DIR", "SPICE_USERINIT_DIR")
@@ -50,105 +55,120 @@ def define(process, vdd, temp):
     return spice.define_corner(settings)
 
 
-def macro_at(folder, process, vdd, temp, label=None):
+def macro_at(folder, top, process, vdd, temp, label=None):
     name = define(process, vdd, temp)
-    return Macro(spice.Session(folder / (label or name), corner=name))
+    return for_top(top, session=spice.Session(folder / (label or name), corner=name, top=top))
 
 
-def held(macro, fc, qc):
-    """Centre, bandwidth, gain and the sign test at the held codes, from one AC run."""
-    point = macro.evaluate([(fc, qc)])[(fc, qc)]
+def held(macro, codes):
+    """Centre, bandwidth, gain (and ripple) and the sign test at the held codes, from one AC run."""
+    point = macro.evaluate([codes])[codes]
     row = {"vdd": macro.vdd, "temp": macro.temp}
     if point is None:
         return {**row, "measured": False}
-    figures = macro.figures_at(fc, qc)
-    return {**row, "measured": True, "centre": figures["centre"] / 1e6, "bandwidth": figures["bandwidth"] / 1e6,
-            "gain_db": figures["gain_db"], "stable": point.stable}
+    figures = macro.figures_at(*codes)
+    row.update(measured=True, centre=figures["centre"] / 1e6, bandwidth=figures["bandwidth"] / 1e6,
+               gain_db=figures["gain_db"], stable=point.stable)
+    if "ripple_db" in figures:
+        row["ripple_db"] = figures["ripple_db"]
+    return row
 
 
-def first_unstable(macro, fc):
-    """Lowest Q code that oscillates at fc, 64 when none does."""
-    search = Trim(macro.evaluate)
-    zero = search.points([(fc, 0)])[(fc, 0)]
-    if zero is not None and not zero.stable:
-        return 0
-    code = search.first_unstable(fc, 0)
-    return 64 if code is None else code
+def margin(search, codes):
+    """Q codes from the held qc to the lowest that oscillates with the other codes held, negative
+    when the held code oscillates (the held bench's count)."""
+    lowest = held_trim.lowest_unstable(lambda qc: search.stable_at(held_trim.with_qc(codes, qc)), codes[1])
+    return held_trim.osc_margin(lowest, codes[1])
 
 
-def wake(macro, fc, qc, centre):
-    """Wake-up transient at held codes with a kick into the tank; the output envelope early and late."""
+def wake(macro, codes, centre):
+    """Wake-up transient at held codes with a kick into the tank (tank 1 of the two-pole); the output
+    envelope early and late."""
     sources = [
         f"vpd pdsrc 0 pulse({macro.vdd} 0 {RELEASE} 100p 100p 1 2)",
         "vemf emf 0 0",
-        f"iprobe ln lp pulse(0 {KICK_AMPS} {RELEASE + KICK_AFTER} 1p 1p 20p)",
+        *macro.probe_sources(f"pulse(0 {KICK_AMPS} {RELEASE + KICK_AFTER} 1p 1p 20p)"),
     ]
     control = ["save outp outn", "{tran}", "wrdata wake.txt v(outp,outn)"]
-    macro.session.run(macro.transient_body(fc, qc, sources, control, STOP), name="wake")
+    macro.session.run(macro.transient(codes, sources, control, STOP), name="wake")
     run = spice.read_table(macro.session.folder / "wake.txt")
     times, amplitude = measure.envelope(run["time"], run["v(outp,outn)"], centre)
     late = times >= LATE_FROM
     output = run["v(outp,outn)"][run["time"] >= LATE_FROM]
+    early = measure.value_at(times, amplitude, EARLY)
+    late_mean = float(np.mean(amplitude[late]))
     return {
-        "envelope_early_v": measure.value_at(times, amplitude, EARLY),
-        "envelope_late_v": float(np.mean(amplitude[late])),
-        "envelope_late_spread": float(np.ptp(amplitude[late]) / max(np.mean(amplitude[late]), 1e-30)),
+        "envelope_early_v": early,
+        "envelope_late_v": late_mean,
+        "envelope_late_spread": float(np.ptp(amplitude[late]) / max(late_mean, 1e-30)),
         "output_peak_late_v": float(np.max(np.abs(output))),
+        "rings_down": bool(late_mean < RING_DOWN * early),
     }
 
 
-def run_process(process, out):
+def run_process(top, process, out):
     folder = out / process
-    record = {"process": process, "passives": PASSIVES[process]}
+    record = {"top": top, "process": process, "passives": PASSIVES[process]}
 
     # trim on the trim bench's own grid
-    trim_macro = macro_at(folder, process, TRIM_VDD, TRIM_TEMP, label="trim")
+    trim_macro = macro_at(folder, top, process, TRIM_VDD, TRIM_TEMP, label="trim")
     search, result = trim_macro.trim()
-    fc, qc = result.fc, result.qc
-    unstable = search.first_unstable(fc, qc)
-    record.update(fcode=fc, qcode=qc, trim_centre=result.point.centre, trim_bandwidth=result.point.bandwidth,
-                  trim_margin_codes=(64 if unstable is None else unstable) - qc)
-    print(f"drift {process}: trimmed fc {fc} qc {qc}, {result.point.centre:.1f} MHz, "
+    codes = tuple(trim_macro.codes_of(result))
+    record.update(codes=list(codes), fcode=codes[0], qcode=codes[1], trim_centre=result.point.centre,
+                  trim_bandwidth=result.point.bandwidth, trim_margin_codes=margin(search, codes))
+    trim_macro.close()
+    print(f"drift {top} {process}: trimmed codes {codes}, {result.point.centre:.1f} MHz, "
           f"{result.point.bandwidth:.1f} MHz", flush=True)
 
     macro_module.FINE_POINTS = DRIFT_POINTS
-    record["temperature"] = [held(macro_at(folder, process, TRIM_VDD, temp), fc, qc) for temp in TEMPERATURES]
-    record["supply"] = [held(macro_at(folder, process, vdd, TRIM_TEMP), fc, qc) for vdd in SUPPLIES]
+    sweep = macro2_module.SWEEP2
+    macro2_module.SWEEP2 = (sweep[0], sweep[1], DRIFT_POINTS2)
+    record["temperature"] = [held(macro_at(folder, top, process, TRIM_VDD, temp), codes) for temp in TEMPERATURES]
+    record["supply"] = [held(macro_at(folder, top, process, vdd, TRIM_TEMP), codes) for vdd in SUPPLIES]
 
     coldest = min(TEMPERATURES)
-    cold = macro_at(folder, process, TRIM_VDD, coldest, label="cold_codes")
-    record["cold_first_unstable"] = first_unstable(cold, fc)
+    cold = macro_at(folder, top, process, TRIM_VDD, coldest, label="cold_codes")
+    record["cold_margin_codes"] = margin(cold.search(), codes)
+    cold.close()
     cold_row = record["temperature"][TEMPERATURES.index(coldest)]
     if not cold_row["measured"]:
-        raise SystemExit(f"drift {process}: no passband at {coldest} C")
-    record["wake"] = wake(macro_at(folder, process, TRIM_VDD, coldest, label="wake_cold"), fc, qc,
+        raise SystemExit(f"drift {top} {process}: no passband at {coldest} C")
+    record["wake"] = wake(macro_at(folder, top, process, TRIM_VDD, coldest, label="wake_cold"), codes,
                           cold_row["centre"] * 1e6)
     (folder / "result.json").write_text(json.dumps(record, indent=1))
     return record
 
 
+def code_text(record):
+    names = ("fc", "qc", "nc")
+    return " ".join(f"{name} {code}" for name, code in zip(names, record["codes"]))
+
+
 def report(records):
     lines = []
+    two_pole = any("ripple_db" in row for record in records for row in record["temperature"])
     for record in records:
-        process = record["process"]
-        lines += [f"### {process} with {record['passives']} passives, trimmed fc {record['fcode']} "
-                  f"qc {record['qcode']} ({record['trim_centre']:.1f} MHz, {record['trim_bandwidth']:.1f} MHz)",
+        lines += [f"### {record['top']}, {record['process']} with {record['passives']} passives, trimmed "
+                  f"{code_text(record)} ({record['trim_centre']:.1f} MHz, {record['trim_bandwidth']:.1f} MHz)",
                   "",
-                  "| Temperature (C) | Supply (V) | Centre (MHz) | Bandwidth (MHz) | Gain (dB) | Sign test |",
-                  "|---|---|---|---|---|---|"]
+                  "| Temperature (C) | Supply (V) | Centre (MHz) | Bandwidth (MHz) | Gain (dB) |"
+                  + (" Ripple (dB) |" if two_pole else "") + " Sign test |",
+                  "|---|---|---|---|---|" + ("---|" if two_pole else "") + "---|"]
         for row in record["temperature"] + record["supply"]:
             if not row["measured"]:
-                lines.append(f"| {row['temp']:g} | {row['vdd']:.2f} | not measured | | | |")
+                lines.append(f"| {row['temp']:g} | {row['vdd']:.2f} | not measured | | |" + (" |" if two_pole else "")
+                             + " |")
                 continue
+            ripple = f" {row['ripple_db']:.2f} |" if two_pole else ""
             lines.append(f"| {row['temp']:g} | {row['vdd']:.2f} | {row['centre']:.1f} | {row['bandwidth']:.1f} | "
-                         f"{row['gain_db']:.1f} | {'stable' if row['stable'] else 'oscillates'} |")
+                         f"{row['gain_db']:.1f} |{ripple} {'stable' if row['stable'] else 'oscillates'} |")
         lines.append("")
 
     lines += ["### Limits of a held trim", "",
               "| Process | Cold edge (C) | Hot edge (C) | Low supply edge (V) | High supply edge (V) | "
               "Oscillation onset (C) | Codes to oscillation at 27 C | Codes to oscillation at -20 C | "
-              "Late envelope after wake at -20 C (mV) | Early envelope (mV) |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
+              "Envelope 40 ns after release at -20 C (mV) | Late envelope (mV) | Rings down |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for record in records:
         temps = [(row["temp"], row) for row in record["temperature"] if row["measured"]]
         base = next(row for temp, row in temps if temp == TRIM_TEMP)
@@ -172,25 +192,27 @@ def report(records):
             text(high, high_why, ".3f", max(SUPPLIES)),
             "none" if start is None else f"{start:.1f}",
             str(record["trim_margin_codes"]),
-            str(record["cold_first_unstable"] - record["qcode"]),
+            str(record["cold_margin_codes"]),
+            f"{wake_figures['envelope_early_v'] * 1e3:.3g}",
             f"{wake_figures['envelope_late_v'] * 1e3:.3g}",
-            f"{wake_figures['envelope_early_v'] * 1e3:.3g} |",
+            f"{'yes' if wake_figures['rings_down'] else 'no'} |",
         ]))
     return "\n".join(lines) + "\n"
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--top", default="gustel", choices=["gustel", "gustel2"], help="macro top")
     parser.add_argument("--process", choices=sorted(PASSIVES), help="one process alone, in this process")
-    parser.add_argument("--out", default="build/drift")
+    parser.add_argument("--out", help="results folder (default build/drift/TOP)")
     parser.add_argument("--jobs", type=int, default=2, choices=[1, 2])
     args = parser.parse_args()
     for key in LEFT_OVER:
         os.environ.pop(key, None)
-    out = (spice.ROOT / args.out).resolve()
+    out = (spice.ROOT / (args.out or f"build/drift/{args.top}")).resolve()
 
     if args.process:
-        run_process(args.process, out)
+        run_process(args.top, args.process, out)
         return
 
     # one child per process, so the sweep grid set after each trim stays in its own interpreter
@@ -198,7 +220,7 @@ def main():
         (out / process).mkdir(parents=True, exist_ok=True)
         result = out / process / "result.json"
         result.unlink(missing_ok=True)
-        done = subprocess.run([sys.executable, __file__, "--process", process, "--out", str(out)],
+        done = subprocess.run([sys.executable, __file__, "--top", args.top, "--process", process, "--out", str(out)],
                               cwd=spice.ROOT, capture_output=True, text=True)
         (out / process / "output.txt").write_text(done.stdout + done.stderr)
         print(f"drift: {process} {'ok' if done.returncode == 0 else f'failed (exit {done.returncode})'}", flush=True)
@@ -217,7 +239,10 @@ def main():
         print(f"drift: {process} failed, see {out / process / 'output.txt'}")
     for point in unmeasured:
         print(f"drift: no passband measured at {point}")
-    if failed or unmeasured:
+    ringing = [record["process"] for record in records if not record["wake"]["rings_down"]]
+    for process in ringing:
+        print(f"drift: {args.top} at {process} does not ring down after wake-up at {min(TEMPERATURES)} C")
+    if failed or unmeasured or ringing:
         sys.exit(1)
 
 

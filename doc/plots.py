@@ -375,7 +375,7 @@ def main(argv=None):
     parser.add_argument("corner", nargs="?", default="typical",
                         help="corner of the response, two-pole, wake-up and compression plots")
     parser.add_argument("--only", action="append", choices=PLOTS, help="draw this plot alone (repeatable)")
-    parser.add_argument("--drift", default="build/drift", help="folder of the drift run's results")
+    parser.add_argument("--drift", default="build/drift/gustel", help="folder of the drift run's results")
     parser.add_argument("--redraw", action="store_true", help="redraw the wake-up plot from its last run")
     args = parser.parse_args(argv)
     chosen = args.only or list(PLOTS)
