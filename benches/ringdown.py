@@ -22,9 +22,9 @@ LATE = 200e-9
 STOP = RELEASE + LATE + 1e-9
 PULSE_AMPS = 100e-6
 # The floor is the quiet run against a second quiet run at a coarser step, over the whole window
-# from 40 to 200 ns. The trapezoidal error grows with the square of the step, so at 12 ps the
-# difference is larger than against a finer run, and the floor run is the cheapest of the three.
-FLOOR_STEP = 12e-12
+# from 40 to 200 ns. The trapezoidal error grows with the square of the step, so at 10 ps the
+# difference is larger than against a 6 ps run, and the floor run is the cheapest of the three.
+FLOOR_STEP = 10e-12
 
 
 def pulse(amps):

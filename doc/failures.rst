@@ -290,15 +290,20 @@ Ring-down floor run
   6 ps step, over the whole 212 ns, which is about 40% of a ring-down's time steps. To save CPU
   the floor run was then stopped at 62 ns, with the floor read between 40 and 60 ns only. That
   eased the check, because a floor that grows late in the run went unseen. The floor is now read
-  over the whole 40 to 200 ns again, against a quiet run at a 12 ps step instead of 6 ps. The
+  over the whole 40 to 200 ns again, against a quiet run at a 10 ps step instead of 6 ps. The
   trapezoidal error grows with the square of the step, so the coarser run differs more from the
-  8 ps quiet run and the floor comes out larger. At typical the largest floor between 40 and
-  200 ns is 4.4e-10 V against 12 ps and 1.5e-10 V against 6 ps for the one-pole, and 9.4e-10 V
-  against 3.3e-10 V for the two-pole, both at the start of the window (trim at typical, then the
-  three quiet transients to 212 ns, 2026-12-22). The 12 ps run to 203 ns costs about 0.7 of a
-  6 ps run to 62 ns more, where the 6 ps run over the whole window would have cost 2.2 times
-  more. All three runs now stop 1 ns after the 200 ns point, because the envelope there is taken
-  over the period that ends at it, which also saves about 4% of each run.
+  8 ps quiet run, by about 1.3 times, and the floor comes out larger. At typical the largest
+  one-pole floor between 40 and 200 ns is 1.5e-10 V against 6 ps, 2.0e-10 V against 10 ps and
+  4.4e-10 V against 12 ps, each at the start of the window (one-pole trim at typical, then
+  quiet transients at each step to 212 ns, 2026-12-22), and the two-pole's is 3.3e-10 V against
+  6 ps and 9.4e-10 V against 12 ps. The 12 ps run was tried first. Its floor in the four
+  mismatch samples at typical reached 1.5e-7 V, which left the 40 ns envelope only 150 times
+  above it (`signoff sim signoff/gustel.toml ringdown --corner typical`, 2026-12-22), so the
+  floor run takes 10 ps, and its floor in the same four samples is 2.2e-8 to 6.8e-8 V, which leaves
+  the 40 ns envelope at least 335 times above it (the same command, 2026-12-22). It costs about 0.9 of a 6 ps run to 62 ns more, where the 6 ps run over
+  the whole window would have cost 2.2 times more. All three runs now stop 1 ns after the 200 ns
+  point, because the envelope there is taken over the period that ends at it, which saves about
+  4% of each run.
 
 Wake-up runs longer than needed
   The wake-up bench ran 305 ns and took the settled amplitude from 255 ns on. The slowest
