@@ -87,7 +87,7 @@ crossings: setup pex
 
 # trim at 1.20 V and 27 C, then hold the codes over temperature and supply, outside CI
 drift: setup pex
-	$(PYTHON) benches/drift.py --top gustel && $(PYTHON) benches/drift.py --top gustel2
+	$(PYTHON) benches/drift.py --top gustel; one=$$?; $(PYTHON) benches/drift.py --top gustel2 && exit $$one
 
 # the drawn Q array and its picture in doc/
 .PHONY: layout layout-png
