@@ -287,6 +287,48 @@ run that covers each.
        that load, at every corner. Phase margins are 63.5 to 100.0 degrees,
        settled and waking (CI run of commit 941d8ea).
 
+   * - DR-23
+     - high
+     - A shaped Q bias of the form a I_ptat - b I_ref, fitted at typical resistors, leaves the
+       array about 316 uS short at slow_cold and 237 uS at fast_hot, because the PTAT term
+       follows the rppd corner and the reference does not. A straight line through 27 C also
+       misses the convex need (0.65 times the current at -20 C, 1.6 times at 85 C) by about
+       125 uS at each end, and the budget counted from 60 MHz although the ff trim lands at
+       56.7 MHz and the two-pole's trims ripple 0.5 to 0.6 dB.
+     - Both shaping terms referred to rppd, a curvature term, budgets from each top's worst trim
+       point, and held rows for both tops: centre, bandwidth and oscillation margin at every
+       corner, and the two-pole's ripple.
+     - The held bench in signoff/gustel.toml and signoff/gustel2.toml at every corner
+       (signoff/gustel_held.limits.toml, signoff/gustel2_held.limits.toml), and the bias block
+       deck's line current at -20, 27 and 85 C and rppd 234, 260 and 286 ohm/sq. Attempt 1's
+       translinear generator kept its shape within 0.625 to 0.671 and 1.53 to 1.68 over process
+       and rppd, but its level went as R^-3.5. Three attempts are recorded in
+       doc/failures.rst and none landed, so the released circuit keeps the fixed line and the
+       held bandwidth and oscillation-margin rows stay in signoff/pending (HELDCI).
+   * - DR-24
+     - high
+     - At slow_hot and 1.08 V the Q array's unit tail sits about 80 mV above its saturation edge
+       at today's current and below it at 1.6 times, so the cells lose the conductance that the
+       shaping adds at the corner that needs it most.
+     - The cells that carry the hot current are widened (tails and enable switches), redrawn and
+       re-extracted, with the locked step row held under the shaped line, and the held bench
+       prints the tail margin.
+     - Attempt 1 widened every cell: 72 mV at 1.6 times at slow_hot, but the step rows failed
+       under the shaped line (Q array configuration, commit 7e3d14d). Attempt 2 widened the base
+       cells alone: 69 mV at 2.6 times, and its configuration ended SIGNOFF PASS (commit
+       93c80db). Neither landed with its generator. The held bench prints tail_margin_mv on the
+       released array at its fixed line: TAILCI.
+   * - DR-27
+     - high
+     - The benches first planned for this step (a held ring-down on both tops, the detector's
+       macro transients, the calibration loop, the drawn blocks' transients) add about
+       140 CPU-minutes to the 203 that CI used, which a 2-core machine cannot finish within
+       120 minutes.
+     - Only the held bench, AC analyses and one operating point, enters CI. The held wake-up
+       transient at -20 C stays in `make drift` for both tops, and every new bench is costed in
+       the README's table of runs before it lands.
+     - The README's table of runs per CI and the clean-clone CI run: CPUCI.
+
 Also checked and found sound in that review: the coils' mutual admittance and the neutralizing
 need of about 40 to 65 uS, which the neutralizer's range covers (the gustel_coil2 block deck reads
 -94.9 + j373.6 uS at typical, and the trims use 32 to 65 uS), the tank-match budget, and about

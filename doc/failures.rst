@@ -83,9 +83,149 @@ Held trim misses the held rows at the far corners
   fixed, so the net conductance falls on cooling and rises on heating. Note that the two-pole
   at slow_cold and fast_cold passes the held bandwidth and ripple rows with a mode that
   oscillates, because an AC analysis shows a negative conductance as the same passband as a
-  positive one, so only held_osc_margin catches it. No circuit fix has been made yet. The
-  shaped Q bias of the architecture's held-trim plan is the intended fix, and these runs are its
-  baseline.
+  positive one, so only held_osc_margin catches it. These runs are the baseline of the three
+  attempts below, none of which landed.
+
+Held trim, attempt 1: the whole array on a shaped line
+  The plan's design. Every Q cell was widened for the hot current (tails at 5 uA/um on two
+  10.4 um fingers, enable switches twice as wide, redrawn and re-extracted), and the bias block
+  fed bn_q from a generator of Ir (Ip/Ir)^2 + 3 Ir (Ip/Ir)^4, with Ip a weak-inversion PTAT
+  current over rppd and Ir a share of the reference, both made in translinear cells. Its line
+  went 0.625 to 0.671 of the 27 C value at -20 C and 1.53 to 1.68 times at 85 C over process and
+  rppd corner (gustel_bias block deck, commit 53d2efb). Held bench at every corner on both tops
+  (`signoff sim signoff/TOP.toml held --corner NAME --samples 0`, extracted array, branch att1
+  at commit aedc16a, 2026-12-22):
+
+  ====================  ========  =========  ========  =========  ========
+  Held figure           typical   slow_cold  slow_hot  fast_cold  fast_hot
+  ====================  ========  =========  ========  =========  ========
+  one-pole bw (MHz)     57.9      52.2       90.0      47.4       66.6
+  one-pole margin       8         11         13        7          7
+  one-pole centre       2438.7    2443.4     2430.7    2448.6     2435.0
+  two-pole bw (MHz)     ATT1G2TYPBW  60.4       62.9      58.3       ATT1G2FHBW
+  two-pole ripple (dB)  ATT1G2TYPRP  0.45       1.17      1.14       ATT1G2FHRP
+  two-pole margin       ATT1G2TYPM  7          9         4          ATT1G2FHM
+  two-pole centre       ATT1G2TYPC  2441.3     2426.0    2444.4     ATT1G2FHC
+  ====================  ========  =========  ========  =========  ========
+
+  The one-pole misses at slow_hot (the shaped level follows rppd as R^-3.5, so the wcs resistor
+  takes the hot line down to about 1.53 times, and 1.08 V widens it further) and at fast_cold
+  (cold and 1.32 V both narrow it), and the two-pole's centre leaves its window at slow_hot,
+  where the larger array current adds capacitance. Every other held row is met. It could not
+  land, because under such a line the drawn array misses the locked step row at the hot corners
+  (109.4 uS at fast_hot and 91.0 uS at slow_hot against 89 uS) and the step_min row at the cold
+  ones (3.8 and 11.9 uS against 15 uS), see "Q array steps under the shaped line", and because
+  the generator missed its own wake-up budget (bn_q within 1% only 21 to 94 ns after pd falls,
+  with 87 to 373% of tail overshoot) and added 95 nA of power-down current against 50 nA. The
+  next attempt keeps the switched bits on a fixed line, so that the steps do not move.
+
+Held trim, attempt 2: the base alone on a steep line
+  A step between adjacent codes involves the bits only, so the bits went back to the fixed line
+  and the cells of commit aed758f, and the five always-on base units took a line of their own,
+  bn_t, with three-finger tails for 2.6 times their 27 C current (see "Q array steps under the
+  shaped line, with the shaping moved to the base"; the split array passes its own configuration).
+  Macro runs with an ideal line showed what the base alone must carry to hold the net
+  conductance of the 27 C trim: 0.307 to 0.331 of its 27 C current at -20 C and 2.53 to 2.58
+  times at 85 C, 1.12 times at 1.08 V and 0.90 times at 1.32 V, over tt, ss and ff (AC of the
+  lp-ln admittance at held codes, 2026-12-22). The generator was a PTAT current minus a
+  threshold-referenced current, both over rppd. Held bench as above on the schematic blocks
+  (`--schematic`, branch att2 at commit 3ae9f09):
+
+  ====================  ========  =========  ========  =========  ========
+  Held figure           typical   slow_cold  slow_hot  fast_cold  fast_hot
+  ====================  ========  =========  ========  =========  ========
+  one-pole bw (MHz)     58.1      44.1       91.5      42.5       76.3
+  one-pole margin       9         7          16        6          12
+  one-pole centre       2436.5    2438.6     2425.2    2449.7     2437.2
+  two-pole bw (MHz)     60.7      57.5       66.4      55.3       62.4
+  two-pole ripple (dB)  0.57      1.95       1.10      2.85       1.12
+  two-pole margin       6         4          12        3          9
+  two-pole centre       2442.8    2447.7     2432.5    2445.4     2431.1
+  ====================  ========  =========  ========  =========  ========
+
+  The linear form cannot reach 2.55 at 85 C, and the threshold term, about twice the line at
+  27 C, moves the line's zero crossing with the process: at -20 C the line was 0.44 of its
+  27 C value at tt, 0.14 at ss and 0.64 at ff against the 0.31 the base needs (gustel_bias block
+  deck, commit de90667). The generator also missed its wake-up and power-down budgets. The next
+  attempt takes the shape that the drawn cells tolerate on the whole array.
+
+Held trim, attempt 3: the whole array on a PTAT line
+  With the drawn array of commit aed758f and a bench line of 100 uA x T/300 K x 260/rsh_rppd,
+  the qarray bench meets both step rows at the four far corners with 8 samples each (largest
+  step 51.4 to 76.1 uS, smallest 32.4 to 52.5 uS), and the unit tail keeps 63.5 mV of margin at
+  slow_hot in the macro. So bn_q was fed from a plain PTAT generator: a weak-inversion pair with
+  K = 8 over a 27 k rppd, its wide device cascoded to the unit's drain voltage, and a buffered
+  chain into the unchanged line diode. Its line is 0.852 to 0.855 of its 27 C value at -20 C and
+  1.184 to 1.187 times at 85 C over the corners, and the rppd corner moves the shape by under
+  0.003 (gustel_bias block deck, commit 9bbcc4a). Held bench on the extracted array (branch
+  att3b at commit 8d77136):
+
+  ====================  ========  =========  ========  =========  ========
+  Held figure           typical   slow_cold  slow_hot  fast_cold  fast_hot
+  ====================  ========  =========  ========  =========  ========
+  one-pole bw (MHz)     56.7      20.5       133.1     8.1        121.8
+  one-pole margin       9         4          23        2          17
+  one-pole centre       2438.3    2441.5     2434.2    2446.0     2439.3
+  two-pole bw (MHz)     ATT3G2
+  ====================  ========  =========  ========  =========  ========
+
+  A PTAT line corrects only about a third of the drift, and its generator also missed the wake-up
+  budget (20.8 to 51.9 ns, up to 84% overshoot) and the supply figure (1 to 1.3% per 100 mV
+  against 0.5%). It was not landed.
+
+Q array steps under the shaped line
+  With the tails at 5 uA/um and the benches fed from the shaped stand-in line (0.65, 1.0 and
+  1.6 times at -20, 27 and 85 C, times 260/rsh_rppd), the array misses both step rows.
+  `signoff run -j 2 signoff/gustel_qarray.toml` (commit 7e3d14d without its logic-rail DRC
+  fix, same devices, 2026-12-22) gave a largest step of 109.4 uS at fast_hot sample 6 and 91.0
+  uS at slow_hot sample 6, against 89 uS, and a smallest step of 3.8 uS at slow_cold sample 1
+  and 11.9 uS at fast_cold sample 1, against 15 uS. At fast_hot the line runs 1.78 times its
+  typical current, so even the mildest samples step 85 to 88 uS. At the cold corners it runs
+  0.59 to 0.72 times, and the same mismatch draw that adds 20 uS at the hot corners takes the
+  cold steps near zero. The two rows together allow a spread of about 1.9 between the cold and
+  hot nominal steps before mismatch, and the shaped line alone spreads them about 1.9. This
+  stopped attempt 1.
+
+Q array steps under the shaped line, with the shaping moved to the base
+  For attempt 2 the temperature shaping fed the always-on base alone, because a step between
+  adjacent codes involves only the switched bits. The bits went back to the fixed bn_q line at
+  10 uA/um with the cells of commit aed758f, and the five base units took the shaped line on a
+  port of their own, bn_t. Each base unit has a three-finger 31.2/0.5 tail at 2.82 uA/um at 27 C and
+  two 18 um enable switches, so at slow_hot its tail stayed 69 mV above the saturation edge
+  with the line at 2.6 times 88 uA (`python3 -m gustel.blocks gustel_qarray --corner
+  slow_hot`, schematic). The wider base unit needs a 5.6 um slot, and the array grew to
+  6624 um2. `signoff run -j 2 signoff/gustel_qarray.toml` (commit 93c80db, 2026-12-22) ends
+  SIGNOFF PASS, with steps of 23.6 to 82.1 uS over the five corners and 8 samples each.
+
+Held rows out of reach with these blocks
+  After three attempts the held bandwidth and oscillation-margin rows stay unmet on both tops,
+  and the released circuits keep the fixed bn_q line. The best figures are those of attempt 1
+  (one-pole 47.4 MHz at fast_cold and 90.0 MHz at slow_hot). What limits it is the array, not
+  the generator alone. Tracking the coil's 3800 ppm/K needs the array's conductance 1.27 times
+  higher at 85 C than at 27 C, so on one line every step grows with it, and with the rppd corner
+  on top the locked 89 uS step row fails at the hot corners while the cold corners lose the
+  15 uS step_min row. The drawn cells' tails have the headroom for about 1.1 times their current
+  at slow_hot, and widening them cost matching. Putting all the tracking on the base keeps the
+  steps but needs an 8 times span (0.31 to 2.55) that no generator here met over process. A way
+  on would be better-matched, larger unit cells that hold the step row at 1.6 to 1.8 times the
+  current, at the cost of lp and ln capacitance and bank range, or a base generator with a
+  convex span held to a few percent over process. Both change the plan and need its review.
+
+Shaped generators in weak inversion
+  Three lessons from the generators of the attempts. In this kit a weak-inversion unit gains
+  about 1% of drain current per 10 mV of drain voltage, even at 2u long, so every ratio device
+  needs its drain held at its partner's voltage by a diode or a cascode. A PTAT pair drawn as
+  unequal fingers, or at 0.18u, came out 5 to 27 mV above Vt ln K and lost a quarter of its
+  slope, so the wide device is built of the unit's fingers at 0.5u. And a chain of nodes run at
+  1 to 5 uA from power-down clamps settles in 20 to 90 ns with tens of percent of overshoot; a
+  generator that must settle within 20 ns needs its output chain at tens of uA and a current-
+  limited kick.
+
+Base tails carry more than their line
+  The split array's base tails at 2.8 uA/um and L = 0.5 um run close to weak inversion, where
+  the drain voltage moves their current against the diode's: 1.13 times the line at typical,
+  1.46 at fast_cold and 0.93 at slow_hot (gustel_qarray block deck, branch qarray at commit
+  93c80db). A base generator must therefore be judged by the tail current.
 
 Input pair headroom at low supply
   At ff, 85 C and 1.08 V with best-case rppd, vg_in falls to 0.743 V (0.887 V at fast_hot),
