@@ -273,3 +273,25 @@ Wake-up runs longer than needed
   is the mean from 165 ns on. That saves about 17 CPU-minutes a CI run over both tops, and the
   one-pole's wake-up at typical is 26.8 ns either way (CI run of commit be304f3, and signoff sim
   of the shorter run, 2026-12-21).
+
+Q array redraw for the hot current, DRC
+  The unit cell with 6 um switch fingers and a two-finger tail needed a 19.9 um slot. In the
+  first drawing the half cell's chain (7.4 um tail, two 4 um switches) ended 0.02 um below the
+  pair's gate poly, and the array's lower substrate rail came within 0.06 um of a logic rail,
+  with their via stacks 0.36 um apart. The half cell's switches are now 3.9 um and the logic
+  column starts 1.0 um higher. `signoff run signoff/gustel_qarray.toml --only drc,lvs,pex`
+  is clean with an LVS match (commit 7e3d14d, 2026-12-22).
+
+Q array steps under the shaped line
+  With the tails at 5 uA/um and the benches fed from the shaped stand-in line (0.65, 1.0 and
+  1.6 times at -20, 27 and 85 C, times 260/rsh_rppd), the array misses both step rows.
+  `signoff run -j 2 signoff/gustel_qarray.toml` (commit 7e3d14d without its logic-rail DRC
+  fix, same devices, 2026-12-22) gave a largest step of 109.4 uS at fast_hot sample 6 and 91.0
+  uS at slow_hot sample 6, against 89 uS, and a smallest step of 3.8 uS at slow_cold sample 1
+  and 11.9 uS at fast_cold sample 1, against 15 uS. At fast_hot the line runs 1.78 times its
+  typical current, so even the mildest samples step 85 to 88 uS. At the cold corners it runs
+  0.59 to 0.72 times, and the same mismatch draw that adds 20 uS at the hot corners takes the
+  cold steps near zero. The two rows together allow a spread of about 1.9 between the cold and
+  hot nominal steps before mismatch, and the shaped line alone spreads them about 1.9. This is
+  open. The options are a smaller unit current with better-matched units (larger pairs and
+  tails), a line whose level does not follow rsh_rppd, or a narrower shaping span.
