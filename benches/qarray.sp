@@ -4,14 +4,17 @@ vdd vdd 0 {vdd}
 vlp lp 0 dc {vdd} ac 0.5
 vln ln 0 dc {vdd} ac 0.5 180
 
-* shaped bn_q line into a mirror diode, as the bias block feeds it
+* bits: fixed bn_q line from a mirror diode, as the bias block feeds it
+ibias vdd bn_q dc 100u
+xdiode bn_q bn_q 0 0 sg13_lv_nmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+
+* base: shaped bn_t line into a diode that copies one base tail
 * Stand-in for the bias block's generator until its measured curve replaces these
-* coefficients: a quadratic in temperature through 0.65, 1.0 and 1.6 times the 27 C
-* current at -20, 27 and 85 C, and a level that follows 260/rsh_rppd.
-.param line_nominal=100u line_linear=8.744e-3 line_square=2.760e-5
-bline vdd bn_q i = {line_nominal*260/rsh_rppd} * (1 + {line_linear}*(temper - 27) + {line_square}*(temper - 27)*(temper - 27))
-* diode at the tail's own finger and density, 5 uA/um
-xdiode bn_q bn_q 0 0 sg13_lv_nmos w=20u l=0.5u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+* coefficients: 88 uA a unit at 27 C, a quadratic in temperature through 0.31 and
+* 2.6 times that at -20 and 85 C, and a level that follows 260/rsh_rppd.
+.param base_nominal=88u base_linear=2.04575e-2 base_square=1.22908e-4
+bline vdd bn_t i = {base_nominal*260/rsh_rppd} * (1 + {base_linear}*(temper - 27) + {base_square}*(temper - 27)*(temper - 27))
+xdiodet bn_t bn_t 0 0 sg13_lv_nmos w=31.2u l=0.5u ng=3 ad=7.488p as=7.488p pd=43.04u ps=43.04u
 
 vqc5 qc5 0 0
 vqc4 qc4 0 0
@@ -20,7 +23,7 @@ vqc2 qc2 0 0
 vqc1 qc1 0 0
 vqc0 qc0 0 0
 vpd pd 0 0
-xdut lp ln qc5 qc4 qc3 qc2 qc1 qc0 bn_q pd vdd 0 gustel_qarray
+xdut lp ln qc5 qc4 qc3 qc2 qc1 qc0 bn_q bn_t pd vdd 0 gustel_qarray
 
 * Operating points skip the plain Newton start and go straight to gmin stepping.
 * The plain start failed for every code at slow_cold and for 4 to 37 of the 64 at the
@@ -33,7 +36,7 @@ let freq = 2.44e9
 let g = vector(64)
 let done = vector(64)
 
-* line current as fed, for the record
+* base line current as fed, for the record
 op
 let line_ua = @bline[i]*1e6
 set line_ua = $&line_ua

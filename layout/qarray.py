@@ -1,7 +1,7 @@
 # Gustel Q-enhancement array (gustel_qarray), drawn with the SG13G2 PCells.
 # Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/qarray.py
 #
-# Floorplan, one slot per unit cell (4.2 um x 19.9 um), row 1 above row 0:
+# Floorplan, one slot per unit cell (5.6 um x 19.9 um), row 1 above row 0:
 #
 #          col -1  0   1   2   3   4   5   6   7   8   9   10  11
 #   row 2       d  d   d   d   d   d   d   d   d   d   d   d   d
@@ -9,22 +9,24 @@
 #   row 0       d  5   B   5   B   H   2   3   4   5   4   5   d
 #   row -1      d  d   d   d   d   d   d   d   d   d   d   d   d
 #
-#   B base (5 units), 5/4/3/2 units of bits 5 to 2, H half cell (bit 1),
-#   Q quarter cell (bit 0), d dummy unit with every terminal on vss.
+#   B base unit (5, tails on bn_t), 5/4/3/2 bit units of bits 5 to 2 (tails on
+#   bn_q), H half cell (bit 1), Q quarter cell (bit 0), d dummy bit unit with every
+#   terminal on vss.
 #
 # Every pair of bit units sits point-symmetric about the array centre, so bits
 # 5, 4 and 3 are centred exactly; bit 2 and the odd base unit share column 5,
 # half a row pitch off centre. Rows 1 and -1 are mirrored, so the substrate-tie
 # rails and the pair bands are shared. Each unit has its cross-coupled pair drawn
 # left/right mirrored onto two tracks A and B; row 0 ties A to lp and row 1 ties
-# A to ln, so both tank nodes see the same wiring. The enable logic sits to the
-# left, and its outputs run on buses over the dummy rows.
+# A to ln, so both tank nodes see the same wiring. Each row carries a bn_q and a
+# bn_t track, and a unit's tail gate drops onto one of them. The enable logic sits
+# to the left, and its outputs run on buses over the dummy rows.
 
 import os
 
 import klayout.db as db
 
-WIDTH = 4.2
+WIDTH = 5.6
 HEIGHT = 19.9
 FLOORPLAN = {
     1: "5 4 5 4 3 B Q B 5 B 5".split(),
@@ -119,60 +121,88 @@ def well_rail(cell, width, top):
         x += 0.40
 
 
-# unit cell
-# The enable switches have 6 um fingers, so everything above the lower switch sits LIFT
-# higher than in a cell with 3 um fingers, and the slot keeps its width.
+# unit cells
+# Both variants share one slot. The bit unit has a one-finger tail and switches of two
+# 3 um fingers; the base unit a three-finger tail and switches of three 6 um fingers. Its
+# lower switch sets the slot's height, so everything above the lower switch sits LIFT
+# higher than in a slot built for 3 um fingers, and the bit unit leaves that room empty.
 LIFT = 6.0
-UNIT_EN = (3.88, 1.6)
-TRACK_VDD, TRACK_BNQ, TRACK_A, TRACK_B = 9.95 + LIFT, 11.43, 12.45 + LIFT, 12.95 + LIFT
-SPINE = 3.88
+SWITCH_X = 3.18
+TRACK_VDD, TRACK_BNQ, TRACK_BNT = 9.95 + LIFT, 11.43, 12.10
+TRACK_A, TRACK_B = 12.45 + LIFT, 12.95 + LIFT
+PAIR_LANE = (11.74 + LIFT, 11.94 + LIFT)
 
 
-def draw_unit(name, dummy):
+def strips(x, fingers, pitch):
+    # left edges of a PCell's source/drain strips, the even ones on one net
+    return [x + 0.07 + pitch * k for k in range(fingers + 1)]
+
+
+def unit_spine(switch_fingers):
+    return SWITCH_X + 0.30 + 0.51 * switch_fingers + 0.26
+
+
+def draw_unit(name, dummy, tail_fingers, switch_fingers, switch_finger, track):
     cell = layout.create_cell(name)
     substrate_rail(cell, WIDTH)
+    spine = unit_spine(switch_fingers)
+    tail_strips = strips(0.0, tail_fingers, 0.88)
+    switch_strips = strips(SWITCH_X, switch_fingers, 0.51)
+    lower_top = 1.10 + switch_finger
+    upper_bottom = lower_top + 0.56
+    upper_top = upper_bottom + switch_finger
 
-    # tail, two 10.4/0.5 fingers with the drain in the middle, gate pad on top
-    place(cell, pcell("nmos", w="20.8u", l="0.5u", ng="2"), 0.0, 0.70)
-    rect(cell, METAL1, 0.07, 0.40, 0.23, 0.70)
-    rect(cell, METAL1, 1.83, 0.40, 1.99, 0.70)
-    rect(cell, GATPOLY, 0.34, 11.28, 1.72, 11.58)
+    # tail, 10.4/0.5 fingers, sources to the rail, gate pad on top
+    width = 10.4 * tail_fingers
+    place(cell, pcell("nmos", w=f"{width:g}u", l="0.5u", ng=str(tail_fingers)), 0.0, 0.70)
+    for x in tail_strips[0::2]:
+        rect(cell, METAL1, x, 0.40, x + 0.16, 0.70)
+    rect(cell, GATPOLY, 0.34, 11.28, 0.84 + 0.88 * (tail_fingers - 1), 11.58)
     poly_contact(cell, 0.59, 11.43)
     rect(cell, METAL1, 0.41, 11.30, 0.77, 11.56)
 
     # enable switches, gates on the spine
-    switch = pcell("nmos", w="12u", l="0.13u", ng="2")
-    place(cell, switch, 2.30, 1.10)
-    place(cell, switch, 2.30, 7.66)
-    rect(cell, GATPOLY, 2.64, 0.62, SPINE + 0.15, 0.92)
-    poly_contact(cell, SPINE, 0.77)
-    rect(cell, GATPOLY, 2.64, 13.84, SPINE + 0.15, 14.14)
-    poly_contact(cell, SPINE, 13.99)
+    switch = pcell("nmos", w=f"{switch_finger * switch_fingers:g}u", l="0.13u", ng=str(switch_fingers))
+    place(cell, switch, SWITCH_X, 1.10)
+    place(cell, switch, SWITCH_X, upper_bottom)
+    rect(cell, GATPOLY, SWITCH_X + 0.34, 0.62, spine + 0.15, 0.92)
+    poly_contact(cell, spine, 0.77)
+    rect(cell, GATPOLY, SWITCH_X + 0.34, upper_top + 0.18, spine + 0.15, upper_top + 0.48)
+    poly_contact(cell, spine, upper_top + 0.33)
 
-    # mid node between the switches
-    rect(cell, METAL1, 2.37, 7.28, 3.55, 7.48)
-    rect(cell, METAL1, 2.88, 7.10, 3.04, 7.28)
-    rect(cell, METAL1, 2.37, 7.48, 2.53, 7.66)
-    rect(cell, METAL1, 3.39, 7.48, 3.55, 7.66)
+    # mid node: odd strips of the lower switch, even strips of the upper
+    mid = (lower_top + 0.18, lower_top + 0.38)
+    rect(cell, METAL1, switch_strips[0], mid[0], switch_strips[-1] + 0.16, mid[1])
+    for x in switch_strips[1::2]:
+        rect(cell, METAL1, x, lower_top, x + 0.16, mid[0])
+    for x in switch_strips[0::2]:
+        rect(cell, METAL1, x, mid[1], x + 0.16, upper_bottom)
 
-    # pull-up in its own well, drain in line with the cs lane
-    place(cell, pcell("pmos", w="0.5u", l="0.13u", ng="1"), 2.30, 8.55 + LIFT)
-    rect(cell, GATPOLY, 2.64, 9.23 + LIFT, SPINE + 0.15, 9.53 + LIFT)
-    poly_contact(cell, SPINE, 9.38 + LIFT)
-    rect(cell, ACTIV, 2.25, 9.75 + LIFT, 2.70, 10.15 + LIFT)
-    diff_contact(cell, 2.48, 9.95 + LIFT)
-    rect(cell, NWELL, 1.99, 8.24 + LIFT, 3.42, 10.39 + LIFT)
-    rect(cell, METAL1, 2.37, 9.05 + LIFT, 2.53, 9.82 + LIFT)
-    rect(cell, METAL1, 2.88, 13.66, 3.04, 11.94 + LIFT)
-    rect(cell, METAL1, SPINE - 0.08, 0.64, SPINE + 0.08, 9.51 + LIFT)
+    # cs: odd strips of the upper switch, joined over its top, riser to the pair lane
+    cs_x = switch_strips[1]
+    if switch_fingers > 2:
+        rect(cell, METAL1, cs_x, upper_top + 0.18, switch_strips[-1] + 0.16, upper_top + 0.38)
+        for x in switch_strips[3::2]:
+            rect(cell, METAL1, x, upper_top, x + 0.16, upper_top + 0.18)
+    rect(cell, METAL1, cs_x, upper_top, cs_x + 0.16, PAIR_LANE[1])
+
+    # pull-up in its own well, drain on the cs riser
+    place(cell, pcell("pmos", w="0.5u", l="0.13u", ng="1"), SWITCH_X, 8.55 + LIFT)
+    rect(cell, GATPOLY, SWITCH_X + 0.34, 9.23 + LIFT, spine + 0.15, 9.53 + LIFT)
+    poly_contact(cell, spine, 9.38 + LIFT)
+    rect(cell, ACTIV, SWITCH_X - 0.05, 9.75 + LIFT, SWITCH_X + 0.40, 10.15 + LIFT)
+    diff_contact(cell, SWITCH_X + 0.18, 9.95 + LIFT)
+    rect(cell, NWELL, SWITCH_X - 0.31, 8.24 + LIFT, SWITCH_X + 1.12, 10.39 + LIFT)
+    rect(cell, METAL1, SWITCH_X + 0.07, 9.05 + LIFT, SWITCH_X + 0.23, 9.82 + LIFT)
+    rect(cell, METAL1, spine - 0.08, 0.64, spine + 0.08, 9.51 + LIFT)
 
     # cross-coupled pair, p half mirrored into the n half
     pair = pcell("nmos", w="2.3u", l="0.13u", ng="2")
     place(cell, pair, 0.50, 12.12 + LIFT)
     place(cell, pair, 2.38, 12.12 + LIFT)
-    rect(cell, METAL1, 0.57, 11.74 + LIFT, 3.63, 11.94 + LIFT)
+    rect(cell, METAL1, 0.57, PAIR_LANE[0], cs_x + 0.16, PAIR_LANE[1])
     for x in (0.57, 1.59, 2.45, 3.47):
-        rect(cell, METAL1, x, 11.94 + LIFT, x + 0.16, 12.12 + LIFT)
+        rect(cell, METAL1, x, PAIR_LANE[1], x + 0.16, 12.12 + LIFT)
     rect(cell, GATPOLY, 0.11, 13.45 + LIFT, 1.48, 13.75 + LIFT)
     rect(cell, GATPOLY, 2.72, 13.45 + LIFT, 4.09, 13.75 + LIFT)
     for x in (0.26, 3.94):
@@ -180,40 +210,46 @@ def draw_unit(name, dummy):
         rect(cell, METAL1, x - 0.08, 12.25 + LIFT, x + 0.08, 13.73 + LIFT)
 
     if not dummy:
-        # tail node on M2, because the tail's outer source strips run down to the rail
-        for x in (1.03, 2.45, 3.47):
+        # tail node on M2, because the tail's source strips run down to the rail
+        tail_node = [x + 0.08 for x in tail_strips[1::2]] + [x + 0.08 for x in switch_strips[0::2]]
+        for x in tail_node:
             via1(cell, x, 3.0)
-        rect(cell, METAL2, 1.03, 2.87, 3.47, 3.13)
-        stack(cell, *UNIT_EN)
-        via1(cell, 0.59, TRACK_BNQ, across=True)
-        via1(cell, 2.48, TRACK_VDD)
+        rect(cell, METAL2, tail_node[0], 2.87, tail_node[-1], 3.13)
+        stack(cell, spine, 1.6)
+        if track != TRACK_BNQ:
+            rect(cell, METAL1, 0.45, 11.56, 0.73, track)
+        via1(cell, 0.59, track, across=True)
+        via1(cell, SWITCH_X + 0.18, TRACK_VDD)
         via1(cell, 1.16, TRACK_A)
         via1(cell, 3.94, TRACK_A)
         via1(cell, 3.04, TRACK_B)
         via1(cell, 0.26, TRACK_B)
-        return cell
+        return cell, (spine, 1.6)
 
     # dummy: every node tied to vss on M1, well included, and no M2, because the enable
     # buses run over the dummy rows
-    rect(cell, METAL1, SPINE - 0.08, 0.40, SPINE + 0.08, 0.64)
-    rect(cell, METAL1, 0.95, 0.40, 1.11, 0.70)
-    rect(cell, METAL1, 2.37, 0.40, 2.53, 1.10)
-    rect(cell, METAL1, 3.39, 0.40, 3.55, 1.10)
+    rect(cell, METAL1, spine - 0.08, 0.40, spine + 0.08, 0.64)
+    for x in tail_strips[1::2]:
+        rect(cell, METAL1, x, 0.40, x + 0.16, 0.70)
+    for x in switch_strips[0::2]:
+        rect(cell, METAL1, x, 0.40, x + 0.16, 1.10)
     rect(cell, METAL1, 0.07, 11.10, 0.23, 11.30)
     rect(cell, METAL1, 0.07, 11.30, 0.74, 11.56)
-    rect(cell, METAL1, 0.95, 7.28, 2.37, 7.48)
-    rect(cell, METAL1, 0.95, 11.10, 1.11, 11.94 + LIFT)
-    rect(cell, METAL1, 2.53, 9.82 + LIFT, 2.88, 10.08 + LIFT)
-    rect(cell, METAL1, 0.18, 11.74 + LIFT, 4.02, 11.94 + LIFT)
-    rect(cell, METAL1, 0.18, 11.94 + LIFT, 0.34, 12.25 + LIFT)
-    rect(cell, METAL1, 3.86, 11.94 + LIFT, 4.02, 12.25 + LIFT)
-    rect(cell, METAL1, 1.08, 11.94 + LIFT, 1.24, 12.12 + LIFT)
-    rect(cell, METAL1, 2.96, 11.94 + LIFT, 3.12, 12.12 + LIFT)
-    return cell
+    rect(cell, METAL1, 0.95, mid[0], switch_strips[0], mid[1])
+    rect(cell, METAL1, 0.95, 11.10, 1.11, PAIR_LANE[1])
+    rect(cell, METAL1, SWITCH_X + 0.23, 9.82 + LIFT, SWITCH_X + 0.58, 10.08 + LIFT)
+    rect(cell, METAL1, 0.18, PAIR_LANE[0], 4.02, PAIR_LANE[1])
+    rect(cell, METAL1, 0.18, PAIR_LANE[1], 0.34, 12.25 + LIFT)
+    rect(cell, METAL1, 3.86, PAIR_LANE[1], 4.02, 12.25 + LIFT)
+    rect(cell, METAL1, 1.08, PAIR_LANE[1], 1.24, 12.12 + LIFT)
+    rect(cell, METAL1, 2.96, PAIR_LANE[1], 3.12, 12.12 + LIFT)
+    return cell, None
 
 
-# degenerated cells (bits 1 and 0): two mirrored half chains, rppd in the middle
+# degenerated cells (bits 1 and 0): two mirrored half chains, rppd in the middle, drawn
+# 4.2 um wide at the left of the slot
 DEG_EN_X = 3.0
+CHAIN = 4.2
 
 
 def draw_degenerated(name, tail_w, switch_w, pair_w, res_l):
@@ -230,7 +266,7 @@ def draw_degenerated(name, tail_w, switch_w, pair_w, res_l):
 
     def side(target, flip):
         def x(value):
-            return WIDTH - value if flip else value
+            return CHAIN - value if flip else value
 
         def box(layer_index, x1, y1, x2, y2):
             rect(target, layer_index, x(x1), y1, x(x2), y2)
@@ -308,11 +344,11 @@ def draw_degenerated(name, tail_w, switch_w, pair_w, res_l):
     rect(cell, METAL1, 2.275, 10.35 + LIFT, 2.435, 10.85 + LIFT)
     via1(cell, 2.355, 10.7 + LIFT)
     via2(cell, 2.55, 10.7 + LIFT)
-    rect(cell, METAL2, 2.355, 10.57 + LIFT, WIDTH - 0.88, 10.83 + LIFT)
-    via1(cell, WIDTH - 0.88, 10.7 + LIFT)
+    rect(cell, METAL2, 2.355, 10.57 + LIFT, CHAIN - 0.88, 10.83 + LIFT)
+    via1(cell, CHAIN - 0.88, 10.7 + LIFT)
 
     # bn_q: tail gates joined on M2, riser to the row track
-    rect(cell, METAL2, 0.81, tail_top + 0.20, WIDTH - 0.81, tail_top + 0.46)
+    rect(cell, METAL2, 0.81, tail_top + 0.20, CHAIN - 0.81, tail_top + 0.46)
     via2(cell, 2.1, tail_top + 0.33)
     rect(cell, METAL3, 2.0, tail_top + 0.33, 2.2, TRACK_BNQ)
     via2(cell, 2.1, TRACK_BNQ)
@@ -320,16 +356,17 @@ def draw_degenerated(name, tail_w, switch_w, pair_w, res_l):
     # vdd and the pair tracks
     via1(cell, 1.845, TRACK_VDD)
     via1(cell, 0.37, TRACK_A)
-    via1(cell, WIDTH - 1.25, TRACK_A)
-    via1(cell, WIDTH - 0.37, TRACK_B)
+    via1(cell, CHAIN - 1.25, TRACK_A)
+    via1(cell, CHAIN - 0.37, TRACK_B)
     via1(cell, 1.25, TRACK_B)
     return cell, (DEG_EN_X, enable_y)
 
 
-unit = draw_unit("qarray_unit", False)
-dummy = draw_unit("qarray_dummy", True)
-half, half_en = draw_degenerated("qarray_half", 7.4, 3.9, 1.4, 2.0)
-quarter, quarter_en = draw_degenerated("qarray_quarter", 4.4, 2, 0.7, 4.5)
+unit, unit_en = draw_unit("qarray_unit", False, 1, 2, 3.0, TRACK_BNQ)
+base, base_en = draw_unit("qarray_base", False, 3, 3, 6.0, TRACK_BNT)
+dummy, _ = draw_unit("qarray_dummy", True, 1, 2, 3.0, None)
+half, half_en = draw_degenerated("qarray_half", 4.15, 2, 1.4, 2.0)
+quarter, quarter_en = draw_degenerated("qarray_quarter", 2.35, 1, 0.7, 4.5)
 
 
 # enable gate: en = qc and not pd, NOR of pd and the inverted code
@@ -448,16 +485,16 @@ en_points = []
 for row in ROWS:
     for column in COLUMNS:
         group = FLOORPLAN.get(row, [None] * 11)[column] if 0 <= column <= 10 else None
-        child = {"H": half, "Q": quarter, None: dummy}.get(group, unit)
+        child = {"H": half, "Q": quarter, "B": base, None: dummy}.get(group, unit)
         x0, y0 = slot_origin(row, column)
         mirrored = row % 2 == 1
         place(top, child, x0, y0 + HEIGHT if mirrored else y0, mirrored)
         if group:
-            point = {"H": half_en, "Q": quarter_en}.get(group, UNIT_EN)
+            point = {"H": half_en, "Q": quarter_en, "B": base_en}.get(group, unit_en)
             en_points.append((row, GROUP_ENABLE[group], *to_array(row, column, *point)))
 
 # enable buses over the dummy rows, risers from each cell
-CHANNEL = {name: -2.1 - 0.5 * index for index, name in enumerate(ENABLES)}
+CHANNEL = {name: -2.6 - 0.5 * index for index, name in enumerate(ENABLES)}
 BUS_BOTTOM = {name: 2.0 + 0.5 * index for index, name in enumerate(ENABLES)}
 BUS_TOP = {name: ARRAY_HEIGHT - 2.0 - 0.5 * index for index, name in enumerate(ENABLES)}
 for name in ENABLES:
@@ -471,12 +508,12 @@ for row, name, x, y in en_points:
     rect(top, METAL3, x - 0.1, min(y, bus), x + 0.1, max(y, bus))
     via2(top, x, bus)
 
-# row tracks: vdd and bn_q to the left, pair tracks to the right
-VSS_X, VDD_X, BNQ_X = -0.6, -1.1, -1.6
+# row tracks: vdd, bn_q and bn_t to the left, pair tracks to the right
+VSS_X, VDD_X, BNQ_X, BNT_X = -0.6, -1.1, -1.6, -2.1
 LP_X, LN_X = ARRAY_WIDTH - 3.0, ARRAY_WIDTH - 1.4
 for row in (0, 1):
     lp_track, ln_track = (TRACK_A, TRACK_B) if row == 0 else (TRACK_B, TRACK_A)
-    for track, x, start in ((TRACK_VDD, VDD_X, 12 * WIDTH), (TRACK_BNQ, BNQ_X, 12 * WIDTH),
+    for track, x, start in ((TRACK_VDD, VDD_X, 12 * WIDTH), (TRACK_BNQ, BNQ_X, 12 * WIDTH), (TRACK_BNT, BNT_X, 12 * WIDTH),
                             (lp_track, LP_X, WIDTH), (ln_track, LN_X, WIDTH)):
         y = to_array(row, 0, 0, track)[1]
         rect(top, METAL2, x, y - 0.13, start, y + 0.13)
@@ -485,7 +522,7 @@ for x in (LP_X, LN_X):
     rect(top, METAL3, x - 0.2, to_array(0, 0, 0, TRACK_A)[1], x + 0.2, ARRAY_HEIGHT)
 
 # logic column left of the channel
-LOGIC_X = -9.8
+LOGIC_X = -10.3
 heights = [HEADER_HEIGHT] + [ENABLE_HEIGHT] * 6
 logic_y = [11.8]
 for height in heights[:-1]:
@@ -520,7 +557,8 @@ for index, y in enumerate(rails):
 for y in (HEIGHT, 3 * HEIGHT):
     rect(top, METAL1, VSS_X, y - 0.40, 0, y + 0.40)
     stack(top, VSS_X, y)
-for x, low in ((VSS_X, logic_y[0]), (VDD_X, logic_y[1] - 0.2), (BNQ_X, to_array(0, 0, 0, TRACK_BNQ)[1])):
+bias_tracks = ((BNQ_X, to_array(0, 0, 0, TRACK_BNQ)[1]), (BNT_X, to_array(0, 0, 0, TRACK_BNT)[1]))
+for x, low in ((VSS_X, logic_y[0]), (VDD_X, logic_y[1] - 0.2)) + bias_tracks:
     rect(top, METAL3, x - 0.1, low, x + 0.1, ARRAY_HEIGHT)
 
 
@@ -535,6 +573,7 @@ port("ln", 3, LN_X - 0.2, ARRAY_HEIGHT - 0.5, LN_X + 0.2, ARRAY_HEIGHT)
 for name, y in outputs:
     port(name, 2, LOGIC_X, y - 0.13, LOGIC_X + 0.5, y + 0.13)
 port("bn_q", 3, BNQ_X - 0.1, ARRAY_HEIGHT - 0.5, BNQ_X + 0.1, ARRAY_HEIGHT)
+port("bn_t", 3, BNT_X - 0.1, ARRAY_HEIGHT - 0.5, BNT_X + 0.1, ARRAY_HEIGHT)
 port("pd", 3, LOGIC_X + PD_X - 0.1, logic_top - 0.5, LOGIC_X + PD_X + 0.1, logic_top)
 port("vdd", 3, VDD_X - 0.1, ARRAY_HEIGHT - 0.5, VDD_X + 0.1, ARRAY_HEIGHT)
 port("vss", 3, VSS_X - 0.1, ARRAY_HEIGHT - 0.5, VSS_X + 0.1, ARRAY_HEIGHT)

@@ -1,15 +1,18 @@
 gustel_qarray self-check
 .param c5=0 c4=0 c3=0 c2=0 c1=0 c0=0
 
-* shaped bn_q line
+* bits: fixed bn_q line from a mirror diode
+ibias vdd bn_q dc 100u
+xdiode bn_q bn_q 0 0 sg13_lv_nmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+
+* base: shaped bn_t line into a diode that copies one base tail
 * Stand-in for the bias block's generator until its measured curve replaces these
-* coefficients: a quadratic in temperature through 0.65, 1.0 and 1.6 times the 27 C
-* current at -20, 27 and 85 C, and a level that follows 260/rsh_rppd. line_times > 0
-* holds the line at that many times the 27 C current instead.
-.param line_nominal=100u line_linear=8.744e-3 line_square=2.760e-5 line_times=0
-bline vdd bn_q i = {line_nominal} * ({line_times} > 0 ? {line_times} : {260/rsh_rppd} * (1 + {line_linear}*(temper - 27) + {line_square}*(temper - 27)*(temper - 27)))
-* diode at the tail's own finger and density, 5 uA/um
-xdiode bn_q bn_q 0 0 sg13_lv_nmos w=20u l=0.5u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+* coefficients: 88 uA a unit at 27 C, a quadratic in temperature through 0.31 and
+* 2.6 times that at -20 and 85 C, and a level that follows 260/rsh_rppd. base_times > 0
+* holds the line at that many times 88 uA instead, whatever the corner.
+.param base_nominal=88u base_linear=2.04575e-2 base_square=1.22908e-4 base_times=0
+bline vdd bn_t i = {base_nominal} * ({base_times} > 0 ? {base_times} : {260/rsh_rppd} * (1 + {base_linear}*(temper - 27) + {base_square}*(temper - 27)*(temper - 27)))
+xdiodet bn_t bn_t 0 0 sg13_lv_nmos w=31.2u l=0.5u ng=3 ad=7.488p as=7.488p pd=43.04u ps=43.04u
 
 * array under AC test, lp and ln held at vdd
 vdd vdd 0 {vdd}
@@ -21,19 +24,19 @@ vqc3 qc3 0 {c3*vdd}
 vqc2 qc2 0 {c2*vdd}
 vqc1 qc1 0 {c1*vdd}
 vqc0 qc0 0 {c0*vdd}
-xdut lp ln qc5 qc4 qc3 qc2 qc1 qc0 bn_q 0 vdd 0 gustel_qarray
+xdut lp ln qc5 qc4 qc3 qc2 qc1 qc0 bn_q bn_t 0 vdd 0 gustel_qarray
 
 * base cell alone, every bit removed
 vbp basep 0 dc {vdd} ac 0.5
 vbn basen 0 dc {vdd} ac 0.5 180
-xbase basep basen vdd bn_q vdd 0 gustel_qarray_base
+xbase basep basen vdd bn_t vdd 0 gustel_qarray_base
 
 * power-down at qc = 63 and qc = 0, one supply per copy for vdd, lp and ln
 vpdhigh pdhigh 0 {vdd}
 vleak63 vdd63 0 {vdd}
-xoff63 vdd63 vdd63 vdd63 vdd63 vdd63 vdd63 vdd63 vdd63 0 pdhigh vdd63 0 gustel_qarray
+xoff63 vdd63 vdd63 vdd63 vdd63 vdd63 vdd63 vdd63 vdd63 0 0 pdhigh vdd63 0 gustel_qarray
 vleak0 vdd0 0 {vdd}
-xoff0 vdd0 vdd0 0 0 0 0 0 0 0 pdhigh vdd0 0 gustel_qarray
+xoff0 vdd0 vdd0 0 0 0 0 0 0 0 0 pdhigh vdd0 0 gustel_qarray
 
 .control
 let freq = 2.44e9
@@ -116,34 +119,39 @@ echo "g16_1v32_uS = $&g16_1v32_uS"
 echo "g16_slope_uS_per_mV = $&g16_slope_uS_per_mV"
 alterparam vdd=$corner_supply
 
-* tail headroom at code 63, at 1.0 and 1.6 times the 27 C current, then on the shaped line
+* tail headroom at code 63
+* The base is read at 88 uA and 2.6 times that (base_times), then on the corner's own
+* stand-in line, where the bits are read too.
 alterparam c5=1
 alterparam c4=1
 alterparam c3=1
 alterparam c2=1
 alterparam c1=1
 alterparam c0=1
-reset
-foreach times 10 16
+foreach times 10 26 0
   let scale = $times/10
-  alterparam line_times=$&scale
+  alterparam base_times=$&scale
   reset
   op
   let margin = 1
-  foreach tail xbase.xunit0.xtail xbase.xunit1.xtail xbase.xunit2.xtail xbase.xunit3.xtail xbase.xunit4.xtail xbit5_0.xtail xbit5_1.xtail xbit5_2.xtail xbit5_3.xtail xbit5_4.xtail xbit5_5.xtail xbit5_6.xtail xbit5_7.xtail xbit4_0.xtail xbit4_1.xtail xbit4_2.xtail xbit4_3.xtail xbit3_0.xtail xbit3_1.xtail xbit2_0.xtail xbit1.xtailp xbit1.xtailn xbit0.xtailp xbit0.xtailn
+  foreach tail xbase.xunit0.xtail xbase.xunit1.xtail xbase.xunit2.xtail xbase.xunit3.xtail xbase.xunit4.xtail
     let edge = @n.xdut.{$tail}.nsg13_lv_nmos[vds] - @n.xdut.{$tail}.nsg13_lv_nmos[vdss]
     if edge < margin
       let margin = edge
     end
   end
-  let tail_margin = margin*1e3
-  echo "tail_margin_x{$times}_mV = $&tail_margin"
+  let base_margin = margin*1e3
+  let base_tail = @n.xdut.xbase.xunit0.xtail.nsg13_lv_nmos[ids]*1e6
+  if $times > 0
+    echo "base_margin_x{$times}_mV = $&base_margin"
+    echo "base_tail_x{$times}_uA = $&base_tail"
+  end
 end
-alterparam line_times=0
-reset
-op
+let base_margin_mV = base_margin
+let base_tail_uA = base_tail
+let base_line_uA = @bline[i]*1e6
 let margin = 1
-foreach tail xbase.xunit0.xtail xbase.xunit1.xtail xbase.xunit2.xtail xbase.xunit3.xtail xbase.xunit4.xtail xbit5_0.xtail xbit5_1.xtail xbit5_2.xtail xbit5_3.xtail xbit5_4.xtail xbit5_5.xtail xbit5_6.xtail xbit5_7.xtail xbit4_0.xtail xbit4_1.xtail xbit4_2.xtail xbit4_3.xtail xbit3_0.xtail xbit3_1.xtail xbit2_0.xtail xbit1.xtailp xbit1.xtailn xbit0.xtailp xbit0.xtailn
+foreach tail xbit5_0.xtail xbit5_1.xtail xbit5_2.xtail xbit5_3.xtail xbit5_4.xtail xbit5_5.xtail xbit5_6.xtail xbit5_7.xtail xbit4_0.xtail xbit4_1.xtail xbit4_2.xtail xbit4_3.xtail xbit3_0.xtail xbit3_1.xtail xbit2_0.xtail xbit1.xtailp xbit1.xtailn xbit0.xtailp xbit0.xtailn
   let edge = @n.xdut.{$tail}.nsg13_lv_nmos[vds] - @n.xdut.{$tail}.nsg13_lv_nmos[vdss]
   if edge < margin
     let margin = edge
@@ -152,7 +160,10 @@ end
 let tail_margin_mV = margin*1e3
 
 * array current, bench bias taken off
-let idd_code63_mA = -(i(vlp) + i(vln) + i(vdd))*1e3 - @bline[i]*1e3
+let idd_code63_mA = -(i(vlp) + i(vln) + i(vdd))*1e3 - 0.1 - @bline[i]*1e3
+echo "base_line_uA = $&base_line_uA"
+echo "base_tail_uA = $&base_tail_uA"
+echo "base_margin_mV = $&base_margin_mV"
 echo "tail_margin_mV = $&tail_margin_mV"
 echo "idd_code63_mA = $&idd_code63_mA"
 
