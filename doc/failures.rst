@@ -295,3 +295,22 @@ Q array steps under the shaped line
   hot nominal steps before mismatch, and the shaped line alone spreads them about 1.9. This is
   open. The options are a smaller unit current with better-matched units (larger pairs and
   tails), a line whose level does not follow rsh_rppd, or a narrower shaping span.
+
+Q array steps under the shaped line, with the shaping moved to the base
+  A step between adjacent codes involves only the switched bits, so the temperature shaping
+  now feeds the always-on base alone. The bits are back on the fixed bn_q line at 10 uA/um
+  with the cells of commit aed758f, and the five base units take the shaped line on a port of
+  their own, bn_t. Each base unit has a three-finger 31.2/0.5 tail at 2.82 uA/um at 27 C and
+  two 18 um enable switches, so at slow_hot its tail stays 69 mV above the saturation edge
+  with the line at 2.6 times 88 uA (`python3 -m gustel.blocks gustel_qarray --corner
+  slow_hot`, schematic). The wider base unit needs a 5.6 um slot, and the array grew to
+  6624 um2. `signoff run -j 2 signoff/gustel_qarray.toml` (commit 93c80db, 2026-12-22) ends
+  SIGNOFF PASS, with steps of 23.6 to 82.1 uS over the five corners and 8 samples each.
+
+Base tails carry more than their line
+  At 2.8 uA/um and L = 0.5 um the base tails run close to weak inversion, where the tail's
+  drain voltage moves its current against the diode's. With the stand-in line the tails
+  carry 1.13 times the line current at typical (99 uA from 88 uA), 1.46 times at fast_cold
+  and 0.93 times at slow_hot (block deck, 2026-12-22, schematic). The 88 uA a unit at 27 C and
+  its 0.31 and 2.6 times are what the base must carry, so the bias block's generator must be
+  judged by the current in the tails and not by the line into its diode. This is open.
