@@ -273,3 +273,52 @@ Wake-up runs longer than needed
   is the mean from 165 ns on. That saves about 17 CPU-minutes a CI run over both tops, and the
   one-pole's wake-up at typical is 26.8 ns either way (CI run of commit be304f3, and signoff sim
   of the shorter run, 2026-12-21).
+
+Weak-inversion ratios moved with drain voltage
+  The first shaped bn_q generator ran its PTAT pair and translinear cells as plain diodes and
+  mirrors. In this kit a weak-inversion unit gains about 1% of drain current per 10 mV of drain
+  voltage even at 2u long, so the cells' outputs came out 1.5 to 3 times their design value and
+  the line moved 3.5 to 5.4% per 100 mV of supply. Every translinear device now has its drain held
+  at the gate voltage of a like device, either as a diode or through a cascode regulated by an
+  amplifier unit, and the 1 uA PMOS copies sit under cascodes. The reference share feeds Ir^-3
+  into the fourth-power term, so its NMOS sink is cascoded too. The line now moves 0.88 to 1.05%
+  per 100 mV (`python3 -m gustel.blocks gustel_bias --corner NAME` at the five corners,
+  2026-12-22, commit 53d2efb).
+
+PTAT pair at 0.18u not PTAT
+  With 0.18u units the PTAT pair's voltage was Vt ln 4 plus about 5 mV at every temperature, even
+  at 1 nA, so Ip rose only 0.873 to 1.155 of its 27 C value from -20 to 85 C instead of 0.849 to
+  1.181. The offset follows the wide device's source voltage, which only that device has, so the
+  pair is now 0.5u long and gives 0.86 to 1.17. The cells keep 0.18u, because their sources sit
+  at the same node on both sides of the loop.
+
+Start-up sensed its own injection
+  The first start-up device injected into the PTAT core's NMOS diode, and the device that turns
+  the kick off sensed the same diode, so the kick turned itself off before the PMOS side ran and
+  the core took about 100 ns to come up. The kick is now turned off by the core's regulated
+  cascode gate, which only the PMOS side can lift.
+
+Start-up device between two clamps
+  In power-down the start-up device joined the PMOS gate clamp (at vdd) and the core's diode clamp
+  (at vss), and its gate floated up, so the block drew 9.2 uA at typical. Its gate is clamped to
+  vss now, and the kick's pull-up is two pd-gated PMOS in series.
+
+Regulated cascodes on both sides of the cells oscillated
+  With a regulated cascode on the pair's drain as well as the output's, the cells rang for more
+  than 200 ns after wake-up. The pair's drain now sits on the gate of a two-unit sink, which holds
+  it one unit gate voltage up without a second loop.
+
+Shaped bn_q line slow at wake-up (open)
+  The shaped line misses the wake-up budget at every corner: bn_q reaches 1% of its final value
+  21 to 94 ns after pd falls (fast_hot to slow_cold) and the tail current overshoots by 87 to
+  373% (`python3 -m gustel.blocks gustel_bias --corner NAME`, 2026-12-22, commit 53d2efb). The
+  generator is a chain of about eight nodes run at about 1 uA, each starting from a power-down
+  clamp, and the regulated PTAT cascode overshoots while the kick is on. The fourth-power term
+  magnifies every transient error four times. This is not fixed.
+
+Shaped generator leaks in power-down (open)
+  The generator's wide weak-inversion devices and the qgate clamp leak about 95 nA at fast_hot
+  (the block deck's idd_pd_na is 140.2 nA against 45.1 nA before the generator, and `signoff sim
+  signoff/gustel.toml powerdown --corner fast_hot` gives 0.334 uA against 0.239 uA, 2026-12-22,
+  commit 53d2efb), against a budget of 50 nA. Moving the sum diode and the master's sink onto the
+  generator foot switch took it from about 190 nA. This is not fixed.
