@@ -306,3 +306,29 @@ Wake-up runs longer than needed
   is the mean from 165 ns on. That saves about 17 CPU-minutes a CI run over both tops, and the
   one-pole's wake-up at typical is 26.8 ns either way (CI run of commit be304f3, and signoff sim
   of the shorter run, 2026-12-21).
+
+Wide PMOS fingers ran light
+  The first bn_t output copy was one 40u PMOS finger. It gave 3.4 times its 2u reference
+  instead of 20 times, because in this kit a wide finger carries much less current per um. Every
+  copy in the bn_t generator is now built of fingers as wide as its reference.
+
+bn_t start-up held on by its own sense
+  The start-up sensed the PTAT core's NMOS diode, which sits near 0.2 V in weak inversion, so it
+  never overcame the pull-up and kept drawing about 19 uA from the PMOS gates in the settled
+  state. It now senses tdrive, which rises only once the PMOS side conducts.
+
+bn_t line shape follows the process corner (open)
+  The threshold term carries about twice the line current at 27 C, so the threshold's spread over
+  the process corners moves the zero crossing by tens of kelvin. At 1.20 V and typical rppd the
+  line at -20 C is 0.44 of its 27 C value at tt, 0.14 at ss and 0.64 at ff, against the
+  0.307 to 0.331 that the base needs, and 85 C gives 1.73, 4.7 and 1.49 (`python3 -m
+  gustel.blocks gustel_bias --corner NAME`, 2026-12-22, uncommitted tree after commit 5273322).
+  Those short runs had not settled either (next entry). This is not fixed.
+
+bn_t line slow at wake-up and leaky in power-down (open)
+  bn_t reaches 1% of its final value 89 to 315 ns after pd falls and the base tail current
+  overshoots 11 to 37000% (fast_hot to slow_cold). The follower that takes the threshold current
+  from the line runs in triode with its gate on the rail, and the 3 to 5 uA PTAT core drives the
+  gates of a 128u output copy. In power-down the block draws 114 nA at fast_hot against 45 nA
+  before, over the 50 nA budget. The line also rises 0.39 to 2.5% per 10 mV of supply instead
+  of falling 0.9%. Same runs as above. This is not fixed.
