@@ -322,7 +322,7 @@ bn_t line shape follows the process corner (open)
   the process corners moves the zero crossing by tens of kelvin. At 1.20 V and typical rppd the
   line at -20 C is 0.44 of its 27 C value at tt, 0.14 at ss and 0.64 at ff, against the
   0.307 to 0.331 that the base needs, and 85 C gives 1.73, 4.7 and 1.49 (`python3 -m
-  gustel.blocks gustel_bias --corner NAME`, 2026-12-22, uncommitted tree after commit 5273322).
+  gustel.blocks gustel_bias --corner NAME`, 2026-12-22, commit de90667).
   Those short runs had not settled either (next entry). This is not fixed.
 
 bn_t line slow at wake-up and leaky in power-down (open)
