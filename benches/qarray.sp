@@ -4,9 +4,14 @@ vdd vdd 0 {vdd}
 vlp lp 0 dc {vdd} ac 0.5
 vln ln 0 dc {vdd} ac 0.5 180
 
-* bias line from a mirror diode, as the bias block feeds it
-ibias vdd bn_q dc 100u
-xdiode bn_q bn_q 0 0 sg13_lv_nmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* shaped bn_q line into a mirror diode, as the bias block feeds it
+* Stand-in for the bias block's generator until its measured curve replaces these
+* coefficients: a quadratic in temperature through 0.65, 1.0 and 1.6 times the 27 C
+* current at -20, 27 and 85 C, and a level that follows 260/rsh_rppd.
+.param line_nominal=100u line_linear=8.744e-3 line_square=2.760e-5
+bline vdd bn_q i = {line_nominal*260/rsh_rppd} * (1 + {line_linear}*(temper - 27) + {line_square}*(temper - 27)*(temper - 27))
+* diode at the tail's own finger and density, 5 uA/um
+xdiode bn_q bn_q 0 0 sg13_lv_nmos w=20u l=0.5u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
 
 vqc5 qc5 0 0
 vqc4 qc4 0 0
@@ -27,6 +32,11 @@ set num_threads=1
 let freq = 2.44e9
 let g = vector(64)
 let done = vector(64)
+
+* line current as fed, for the record
+op
+let line_ua = @bline[i]*1e6
+set line_ua = $&line_ua
 
 * code sources switch between 0 and the supply, read from the deck
 let measured = @vdd[dc]
@@ -75,6 +85,7 @@ let lsb_us = (g[63] - g[0])/63
 echo "g_code0_us = $&g_code0_us"
 echo "g_code63_us = $&g_code63_us"
 echo "lsb_us = $&lsb_us"
+echo "line_ua = $line_ua"
 echo "step_max_us = $&step_max_us"
 echo "step_min_us = $&step_min_us"
 .endc

@@ -1,8 +1,9 @@
 * gustel_qarray: Q-enhancement array of switched cross-coupled NMOS pairs
 
-* Every tail is one finger of about 10 um or less, like the bias diode. The
-* kit's narrow-width effect makes narrow fingers carry less than 10 uA/um
-* (about 8 uA/um at 4 um), so the small tails are sized up to match.
+* The bn_q line runs at 5 uA/um on 10.4 um fingers at L = 0.5 um (52 uA a
+* finger at 27 C), half the density of the first cut, so that the tails keep
+* their saturation margin at the 1.6 times hot current of the shaped line.
+* Narrow fingers carry less per um, so the small tails are sized up to match.
 
 * unit cell
 .subckt gustel_qarray_unit lp ln en bn_q vdd vss
@@ -10,12 +11,12 @@
 xpairp lp ln cs vss sg13_lv_nmos w=2.3u l=0.13u ng=2 ad=0.437p as=0.782p pd=3.06u ps=5.96u
 * matched to xpairp
 xpairn ln lp cs vss sg13_lv_nmos w=2.3u l=0.13u ng=2 ad=0.437p as=0.782p pd=3.06u ps=5.96u
-* 10 uA/um line, 104 uA tail
-xtail tail bn_q vss vss sg13_lv_nmos w=10.4u l=0.5u ad=3.536p as=3.536p pd=21.48u ps=21.48u
-* upper half of the enable stack, 100 mV drop for both
-xswitcha cs en mid vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
+* two 10.4 um fingers at 5 uA/um, 104 uA; Vdsat 200 mV at 1.6 times, slow_hot
+xtail tail bn_q vss vss sg13_lv_nmos w=20.8u l=0.5u ng=2 ad=3.952p as=7.072p pd=21.56u ps=42.96u
+* upper half of the enable stack, two 6 um fingers, 60 mV drop for both at 104 uA
+xswitcha cs en mid vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
 * lower half of the enable stack
-xswitchb mid en tail vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.76u ps=13.36u
+xswitchb mid en tail vss sg13_lv_nmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=12.76u ps=25.36u
 * weak, only holds cs at vdd when disabled
 xpullup cs en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 .ends
@@ -37,18 +38,18 @@ xpairp lp ln sp vss sg13_lv_nmos w=1.4u l=0.13u ad=0.476p as=0.476p pd=3.48u ps=
 xpairn ln lp sn vss sg13_lv_nmos w=1.4u l=0.13u ad=0.476p as=0.476p pd=3.48u ps=3.48u
 * 1.16 kohm, gm*R about 0.35; more leaves bit 1 light at slow_cold
 xdegen sp sn vss rppd w=0.5u l=2.0u b=0
-* 33 uA, narrow finger
-xtailp tailp bn_q vss vss sg13_lv_nmos w=4.15u l=0.5u ad=1.411p as=1.411p pd=8.98u ps=8.98u
+* 33 uA, narrow finger, 0.32 of the unit tail's current
+xtailp tailp bn_q vss vss sg13_lv_nmos w=7.4u l=0.5u ad=2.516p as=2.516p pd=15.48u ps=15.48u
 * matched to xtailp
-xtailn tailn bn_q vss vss sg13_lv_nmos w=4.15u l=0.5u ad=1.411p as=1.411p pd=8.98u ps=8.98u
+xtailn tailn bn_q vss vss sg13_lv_nmos w=7.4u l=0.5u ad=2.516p as=2.516p pd=15.48u ps=15.48u
 * unit switch density
-xswitchpa sp en midp vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xswitchpa sp en midp vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * lower half of the stack
-xswitchpb midp en tailp vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xswitchpb midp en tailp vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * unit switch density
-xswitchna sn en midn vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xswitchna sn en midn vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * lower half of the stack
-xswitchnb midn en tailn vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xswitchnb midn en tailn vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 * minimum, holds sp at vdd when disabled
 xpullupp sp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * minimum, holds sn at vdd when disabled
@@ -63,18 +64,18 @@ xpairp lp ln sp vss sg13_lv_nmos w=0.7u l=0.13u ad=0.238p as=0.238p pd=2.08u ps=
 xpairn ln lp sn vss sg13_lv_nmos w=0.7u l=0.13u ad=0.238p as=0.238p pd=2.08u ps=2.08u
 * 2.46 kohm, gm*R about 0.37; more leaves bit 0 light at slow_cold
 xdegen sp sn vss rppd w=0.5u l=4.5u b=0
-* 17 uA, narrow finger
-xtailp tailp bn_q vss vss sg13_lv_nmos w=2.35u l=0.5u ad=0.799p as=0.799p pd=5.38u ps=5.38u
+* 17 uA, narrow finger, 0.16 of the unit tail's current
+xtailp tailp bn_q vss vss sg13_lv_nmos w=4.4u l=0.5u ad=1.496p as=1.496p pd=9.48u ps=9.48u
 * matched to xtailp
-xtailn tailn bn_q vss vss sg13_lv_nmos w=2.35u l=0.5u ad=0.799p as=0.799p pd=5.38u ps=5.38u
+xtailn tailn bn_q vss vss sg13_lv_nmos w=4.4u l=0.5u ad=1.496p as=1.496p pd=9.48u ps=9.48u
 * unit switch density
-xswitchpa sp en midp vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xswitchpa sp en midp vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * lower half of the stack
-xswitchpb midp en tailp vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xswitchpb midp en tailp vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * unit switch density
-xswitchna sn en midn vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xswitchna sn en midn vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * lower half of the stack
-xswitchnb midn en tailn vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xswitchnb midn en tailn vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 * minimum, holds sp at vdd when disabled
 xpullupp sp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * minimum, holds sn at vdd when disabled

@@ -1,10 +1,18 @@
 gustel_qarray self-check
 .param c5=0 c4=0 c3=0 c2=0 c1=0 c0=0
 
+* shaped bn_q line
+* Stand-in for the bias block's generator until its measured curve replaces these
+* coefficients: a quadratic in temperature through 0.65, 1.0 and 1.6 times the 27 C
+* current at -20, 27 and 85 C, and a level that follows 260/rsh_rppd. line_times > 0
+* holds the line at that many times the 27 C current instead.
+.param line_nominal=100u line_linear=8.744e-3 line_square=2.760e-5 line_times=0
+bline vdd bn_q i = {line_nominal} * ({line_times} > 0 ? {line_times} : {260/rsh_rppd} * (1 + {line_linear}*(temper - 27) + {line_square}*(temper - 27)*(temper - 27)))
+* diode at the tail's own finger and density, 5 uA/um
+xdiode bn_q bn_q 0 0 sg13_lv_nmos w=20u l=0.5u ng=2 ad=3.8p as=6.8p pd=20.76u ps=41.36u
+
 * array under AC test, lp and ln held at vdd
 vdd vdd 0 {vdd}
-ibias vdd bn_q dc 100u
-xdiode bn_q bn_q 0 0 sg13_lv_nmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68u ps=20.68u
 vlp lp 0 dc {vdd} ac 0.5
 vln ln 0 dc {vdd} ac 0.5 180
 vqc5 qc5 0 {c5*vdd}
@@ -79,7 +87,60 @@ echo "c_code0_fF = $&c_code0_fF"
 echo "c_code63_fF = $&c_code63_fF"
 echo "c_shift_fF = $&c_shift_fF"
 
-* tail headroom at code 63
+* supply sensitivity at qc 16, the line held at the corner's current
+let corner_supply = @vdd[dc]
+set corner_supply = $&corner_supply
+setplot const
+alterparam c5=0
+alterparam c4=1
+alterparam c3=0
+alterparam c2=0
+alterparam c1=0
+alterparam c0=0
+let g16 = vector(3)
+let index = 0
+foreach supply 1.08 1.20 1.32
+  alterparam vdd=$supply
+  reset
+  ac lin 1 $&freq $&freq
+  let g16[index] = real(i(vlp))*1e6
+  let index = index + 1
+end
+let g16_1v08_uS = g16[0]
+let g16_1v20_uS = g16[1]
+let g16_1v32_uS = g16[2]
+let g16_slope_uS_per_mV = (g16[2] - g16[0])/240
+echo "g16_1v08_uS = $&g16_1v08_uS"
+echo "g16_1v20_uS = $&g16_1v20_uS"
+echo "g16_1v32_uS = $&g16_1v32_uS"
+echo "g16_slope_uS_per_mV = $&g16_slope_uS_per_mV"
+alterparam vdd=$corner_supply
+
+* tail headroom at code 63, at 1.0 and 1.6 times the 27 C current, then on the shaped line
+alterparam c5=1
+alterparam c4=1
+alterparam c3=1
+alterparam c2=1
+alterparam c1=1
+alterparam c0=1
+reset
+foreach times 10 16
+  let scale = $times/10
+  alterparam line_times=$&scale
+  reset
+  op
+  let margin = 1
+  foreach tail xbase.xunit0.xtail xbase.xunit1.xtail xbase.xunit2.xtail xbase.xunit3.xtail xbase.xunit4.xtail xbit5_0.xtail xbit5_1.xtail xbit5_2.xtail xbit5_3.xtail xbit5_4.xtail xbit5_5.xtail xbit5_6.xtail xbit5_7.xtail xbit4_0.xtail xbit4_1.xtail xbit4_2.xtail xbit4_3.xtail xbit3_0.xtail xbit3_1.xtail xbit2_0.xtail xbit1.xtailp xbit1.xtailn xbit0.xtailp xbit0.xtailn
+    let edge = @n.xdut.{$tail}.nsg13_lv_nmos[vds] - @n.xdut.{$tail}.nsg13_lv_nmos[vdss]
+    if edge < margin
+      let margin = edge
+    end
+  end
+  let tail_margin = margin*1e3
+  echo "tail_margin_x{$times}_mV = $&tail_margin"
+end
+alterparam line_times=0
+reset
 op
 let margin = 1
 foreach tail xbase.xunit0.xtail xbase.xunit1.xtail xbase.xunit2.xtail xbase.xunit3.xtail xbase.xunit4.xtail xbit5_0.xtail xbit5_1.xtail xbit5_2.xtail xbit5_3.xtail xbit5_4.xtail xbit5_5.xtail xbit5_6.xtail xbit5_7.xtail xbit4_0.xtail xbit4_1.xtail xbit4_2.xtail xbit4_3.xtail xbit3_0.xtail xbit3_1.xtail xbit2_0.xtail xbit1.xtailp xbit1.xtailn xbit0.xtailp xbit0.xtailn
@@ -91,7 +152,7 @@ end
 let tail_margin_mV = margin*1e3
 
 * array current, bench bias taken off
-let idd_code63_mA = -(i(vlp) + i(vln) + i(vdd))*1e3 - 0.1
+let idd_code63_mA = -(i(vlp) + i(vln) + i(vdd))*1e3 - @bline[i]*1e3
 echo "tail_margin_mV = $&tail_margin_mV"
 echo "idd_code63_mA = $&idd_code63_mA"
 
