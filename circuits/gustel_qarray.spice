@@ -39,17 +39,18 @@ xpairn ln lp sn vss sg13_lv_nmos w=1.4u l=0.13u ad=0.476p as=0.476p pd=3.48u ps=
 * 1.16 kohm, gm*R about 0.35; more leaves bit 1 light at slow_cold
 xdegen sp sn vss rppd w=0.5u l=2.0u b=0
 * 33 uA, narrow finger, 0.32 of the unit tail's current
+* The switches are 3.9 um, not 4 um, so the chain fits under the pair in the drawn slot.
 xtailp tailp bn_q vss vss sg13_lv_nmos w=7.4u l=0.5u ad=2.516p as=2.516p pd=15.48u ps=15.48u
 * matched to xtailp
 xtailn tailn bn_q vss vss sg13_lv_nmos w=7.4u l=0.5u ad=2.516p as=2.516p pd=15.48u ps=15.48u
 * unit switch density
-xswitchpa sp en midp vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xswitchpa sp en midp vss sg13_lv_nmos w=3.9u l=0.13u ad=1.326p as=1.326p pd=8.48u ps=8.48u
 * lower half of the stack
-xswitchpb midp en tailp vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xswitchpb midp en tailp vss sg13_lv_nmos w=3.9u l=0.13u ad=1.326p as=1.326p pd=8.48u ps=8.48u
 * unit switch density
-xswitchna sn en midn vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xswitchna sn en midn vss sg13_lv_nmos w=3.9u l=0.13u ad=1.326p as=1.326p pd=8.48u ps=8.48u
 * lower half of the stack
-xswitchnb midn en tailn vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xswitchnb midn en tailn vss sg13_lv_nmos w=3.9u l=0.13u ad=1.326p as=1.326p pd=8.48u ps=8.48u
 * minimum, holds sp at vdd when disabled
 xpullupp sp en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 * minimum, holds sn at vdd when disabled

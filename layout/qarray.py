@@ -1,7 +1,7 @@
 # Gustel Q-enhancement array (gustel_qarray), drawn with the SG13G2 PCells.
 # Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/qarray.py
 #
-# Floorplan, one slot per unit cell (4.2 um x 13.9 um), row 1 above row 0:
+# Floorplan, one slot per unit cell (4.2 um x 19.9 um), row 1 above row 0:
 #
 #          col -1  0   1   2   3   4   5   6   7   8   9   10  11
 #   row 2       d  d   d   d   d   d   d   d   d   d   d   d   d
@@ -25,7 +25,7 @@ import os
 import klayout.db as db
 
 WIDTH = 4.2
-HEIGHT = 13.9
+HEIGHT = 19.9
 FLOORPLAN = {
     1: "5 4 5 4 3 B Q B 5 B 5".split(),
     0: "5 B 5 B H 2 3 4 5 4 5".split(),
@@ -120,88 +120,95 @@ def well_rail(cell, width, top):
 
 
 # unit cell
-UNIT_EN = (3.43, 1.6)
-TRACK_VDD, TRACK_BNQ, TRACK_A, TRACK_B = 9.95, 11.43, 12.45, 12.95
+# The enable switches have 6 um fingers, so everything above the lower switch sits LIFT
+# higher than in a cell with 3 um fingers, and the slot keeps its width.
+LIFT = 6.0
+UNIT_EN = (3.88, 1.6)
+TRACK_VDD, TRACK_BNQ, TRACK_A, TRACK_B = 9.95 + LIFT, 11.43, 12.45 + LIFT, 12.95 + LIFT
+SPINE = 3.88
 
 
 def draw_unit(name, dummy):
     cell = layout.create_cell(name)
     substrate_rail(cell, WIDTH)
 
-    # tail, 10.4/0.5, gate pad on top
-    place(cell, pcell("nmos", w="10.4u", l="0.5u", ng="1"), 0.0, 0.70)
+    # tail, two 10.4/0.5 fingers with the drain in the middle, gate pad on top
+    place(cell, pcell("nmos", w="20.8u", l="0.5u", ng="2"), 0.0, 0.70)
     rect(cell, METAL1, 0.07, 0.40, 0.23, 0.70)
-    rect(cell, GATPOLY, 0.34, 11.28, 0.84, 11.58)
+    rect(cell, METAL1, 1.83, 0.40, 1.99, 0.70)
+    rect(cell, GATPOLY, 0.34, 11.28, 1.72, 11.58)
     poly_contact(cell, 0.59, 11.43)
     rect(cell, METAL1, 0.41, 11.30, 0.77, 11.56)
 
-    # enable switches, gates on the spine at x = 3.43
-    switch = pcell("nmos", w="6u", l="0.13u", ng="2")
-    place(cell, switch, 1.85, 1.10)
-    place(cell, switch, 1.85, 4.66)
-    rect(cell, GATPOLY, 2.19, 0.62, 3.58, 0.92)
-    poly_contact(cell, 3.43, 0.77)
-    rect(cell, GATPOLY, 2.19, 7.84, 3.58, 8.14)
-    poly_contact(cell, 3.43, 7.99)
-
-    # tail node, lower switch sources to the tail drain
-    rect(cell, METAL1, 0.95, 0.64, 3.10, 0.88)
-    rect(cell, METAL1, 1.92, 0.64, 2.08, 1.10)
-    rect(cell, METAL1, 2.94, 0.64, 3.10, 1.10)
+    # enable switches, gates on the spine
+    switch = pcell("nmos", w="12u", l="0.13u", ng="2")
+    place(cell, switch, 2.30, 1.10)
+    place(cell, switch, 2.30, 7.66)
+    rect(cell, GATPOLY, 2.64, 0.62, SPINE + 0.15, 0.92)
+    poly_contact(cell, SPINE, 0.77)
+    rect(cell, GATPOLY, 2.64, 13.84, SPINE + 0.15, 14.14)
+    poly_contact(cell, SPINE, 13.99)
 
     # mid node between the switches
-    rect(cell, METAL1, 1.92, 4.28, 3.10, 4.48)
-    rect(cell, METAL1, 2.43, 4.10, 2.59, 4.28)
-    rect(cell, METAL1, 1.92, 4.48, 2.08, 4.66)
-    rect(cell, METAL1, 2.94, 4.48, 3.10, 4.66)
+    rect(cell, METAL1, 2.37, 7.28, 3.55, 7.48)
+    rect(cell, METAL1, 2.88, 7.10, 3.04, 7.28)
+    rect(cell, METAL1, 2.37, 7.48, 2.53, 7.66)
+    rect(cell, METAL1, 3.39, 7.48, 3.55, 7.66)
 
     # pull-up in its own well, drain in line with the cs lane
-    place(cell, pcell("pmos", w="0.5u", l="0.13u", ng="1"), 1.85, 8.55)
-    rect(cell, GATPOLY, 2.19, 9.23, 3.58, 9.53)
-    poly_contact(cell, 3.43, 9.38)
-    rect(cell, ACTIV, 1.80, 9.75, 2.25, 10.15)
-    diff_contact(cell, 2.03, 9.95)
-    rect(cell, NWELL, 1.54, 8.24, 2.97, 10.39)
-    rect(cell, METAL1, 1.92, 9.05, 2.08, 9.82)
-    rect(cell, METAL1, 2.43, 7.66, 2.59, 11.94)
-    rect(cell, METAL1, 3.35, 0.64, 3.51, 9.51)
+    place(cell, pcell("pmos", w="0.5u", l="0.13u", ng="1"), 2.30, 8.55 + LIFT)
+    rect(cell, GATPOLY, 2.64, 9.23 + LIFT, SPINE + 0.15, 9.53 + LIFT)
+    poly_contact(cell, SPINE, 9.38 + LIFT)
+    rect(cell, ACTIV, 2.25, 9.75 + LIFT, 2.70, 10.15 + LIFT)
+    diff_contact(cell, 2.48, 9.95 + LIFT)
+    rect(cell, NWELL, 1.99, 8.24 + LIFT, 3.42, 10.39 + LIFT)
+    rect(cell, METAL1, 2.37, 9.05 + LIFT, 2.53, 9.82 + LIFT)
+    rect(cell, METAL1, 2.88, 13.66, 3.04, 11.94 + LIFT)
+    rect(cell, METAL1, SPINE - 0.08, 0.64, SPINE + 0.08, 9.51 + LIFT)
 
     # cross-coupled pair, p half mirrored into the n half
     pair = pcell("nmos", w="2.3u", l="0.13u", ng="2")
-    place(cell, pair, 0.50, 12.12)
-    place(cell, pair, 2.38, 12.12)
-    rect(cell, METAL1, 0.57, 11.74, 3.63, 11.94)
+    place(cell, pair, 0.50, 12.12 + LIFT)
+    place(cell, pair, 2.38, 12.12 + LIFT)
+    rect(cell, METAL1, 0.57, 11.74 + LIFT, 3.63, 11.94 + LIFT)
     for x in (0.57, 1.59, 2.45, 3.47):
-        rect(cell, METAL1, x, 11.94, x + 0.16, 12.12)
-    rect(cell, GATPOLY, 0.11, 13.45, 1.48, 13.75)
-    rect(cell, GATPOLY, 2.72, 13.45, 4.09, 13.75)
+        rect(cell, METAL1, x, 11.94 + LIFT, x + 0.16, 12.12 + LIFT)
+    rect(cell, GATPOLY, 0.11, 13.45 + LIFT, 1.48, 13.75 + LIFT)
+    rect(cell, GATPOLY, 2.72, 13.45 + LIFT, 4.09, 13.75 + LIFT)
     for x in (0.26, 3.94):
-        poly_contact(cell, x, 13.60)
-        rect(cell, METAL1, x - 0.08, 12.25, x + 0.08, 13.73)
+        poly_contact(cell, x, 13.60 + LIFT)
+        rect(cell, METAL1, x - 0.08, 12.25 + LIFT, x + 0.08, 13.73 + LIFT)
 
     if not dummy:
+        # tail node on M2, because the tail's outer source strips run down to the rail
+        for x in (1.03, 2.45, 3.47):
+            via1(cell, x, 3.0)
+        rect(cell, METAL2, 1.03, 2.87, 3.47, 3.13)
         stack(cell, *UNIT_EN)
         via1(cell, 0.59, TRACK_BNQ, across=True)
-        via1(cell, 2.03, TRACK_VDD)
+        via1(cell, 2.48, TRACK_VDD)
         via1(cell, 1.16, TRACK_A)
         via1(cell, 3.94, TRACK_A)
         via1(cell, 3.04, TRACK_B)
         via1(cell, 0.26, TRACK_B)
         return cell
 
-    # dummy: every node tied to vss, well included
-    rect(cell, METAL1, 3.35, 0.40, 3.51, 0.64)
-    rect(cell, METAL1, 1.50, 0.40, 1.70, 0.64)
+    # dummy: every node tied to vss on M1, well included, and no M2, because the enable
+    # buses run over the dummy rows
+    rect(cell, METAL1, SPINE - 0.08, 0.40, SPINE + 0.08, 0.64)
+    rect(cell, METAL1, 0.95, 0.40, 1.11, 0.70)
+    rect(cell, METAL1, 2.37, 0.40, 2.53, 1.10)
+    rect(cell, METAL1, 3.39, 0.40, 3.55, 1.10)
     rect(cell, METAL1, 0.07, 11.10, 0.23, 11.30)
     rect(cell, METAL1, 0.07, 11.30, 0.74, 11.56)
-    rect(cell, METAL1, 0.95, 4.28, 1.92, 4.48)
-    rect(cell, METAL1, 0.95, 11.10, 1.11, 11.94)
-    rect(cell, METAL1, 2.08, 9.82, 2.43, 10.08)
-    rect(cell, METAL1, 0.18, 11.74, 4.02, 11.94)
-    rect(cell, METAL1, 0.18, 11.94, 0.34, 12.25)
-    rect(cell, METAL1, 3.86, 11.94, 4.02, 12.25)
-    rect(cell, METAL1, 1.08, 11.94, 1.24, 12.12)
-    rect(cell, METAL1, 2.96, 11.94, 3.12, 12.12)
+    rect(cell, METAL1, 0.95, 7.28, 2.37, 7.48)
+    rect(cell, METAL1, 0.95, 11.10, 1.11, 11.94 + LIFT)
+    rect(cell, METAL1, 2.53, 9.82 + LIFT, 2.88, 10.08 + LIFT)
+    rect(cell, METAL1, 0.18, 11.74 + LIFT, 4.02, 11.94 + LIFT)
+    rect(cell, METAL1, 0.18, 11.94 + LIFT, 0.34, 12.25 + LIFT)
+    rect(cell, METAL1, 3.86, 11.94 + LIFT, 4.02, 12.25 + LIFT)
+    rect(cell, METAL1, 1.08, 11.94 + LIFT, 1.24, 12.12 + LIFT)
+    rect(cell, METAL1, 2.96, 11.94 + LIFT, 3.12, 12.12 + LIFT)
     return cell
 
 
@@ -216,7 +223,7 @@ def draw_degenerated(name, tail_w, switch_w, pair_w, res_l):
     lower = tail_top + 0.84
     upper = lower + switch_w + 0.66
     enable_y = lower + switch_w + 0.33
-    pair_y = 13.38 - pair_w
+    pair_y = 13.38 + LIFT - pair_w
     tail = pcell("nmos", w=f"{tail_w}u", l="0.5u", ng="1")
     switch = pcell("nmos", w=f"{switch_w}u", l="0.13u", ng="1")
     pair = pcell("nmos", w=f"{pair_w}u", l="0.13u", ng="1")
@@ -251,17 +258,17 @@ def draw_degenerated(name, tail_w, switch_w, pair_w, res_l):
         box(METAL1, 0.80, upper + switch_w, 0.96, pair_y)
 
         # pair: drain on the outer strip, gate tab to the inner side
-        box(METAL1, 0.29, min(pair_y, 12.25), 0.45, pair_y + pair_w)
+        box(METAL1, 0.29, min(pair_y, 12.25 + LIFT), 0.45, pair_y + pair_w)
         box(GATPOLY, 0.56, pair_y + pair_w + 0.07, 1.40, pair_y + pair_w + 0.37)
-        poly_contact(target, x(1.25), 13.60)
-        box(METAL1, 1.17, 12.25, 1.33, 13.73)
+        poly_contact(target, x(1.25), 13.60 + LIFT)
+        box(METAL1, 1.17, 12.25 + LIFT, 1.33, 13.73 + LIFT)
 
     side(cell, False)
     side(cell, True)
 
     # enable: bar across, riser to the pull-up gates, stack for the bus
     rect(cell, METAL1, 1.17, enable_y - 0.13, 3.11, enable_y + 0.13)
-    rect(cell, METAL1, 1.47, enable_y, 1.63, 8.60)
+    rect(cell, METAL1, 1.47, enable_y, 1.63, 8.60 + LIFT)
     stack(cell, DEG_EN_X, enable_y)
 
     # degeneration resistor, heads to the sp and sn risers on M3
@@ -274,35 +281,35 @@ def draw_degenerated(name, tail_w, switch_w, pair_w, res_l):
     via1(cell, 2.2, head_top)
     via2(cell, 2.55, head_top)
     rect(cell, METAL2, 2.055, head_top - 0.13, 2.695, head_top + 0.13)
-    rect(cell, METAL3, 1.55, head_bottom, 1.75, 9.05)
-    rect(cell, METAL3, 2.45, head_top, 2.65, 10.7)
+    rect(cell, METAL3, 1.55, head_bottom, 1.75, 9.05 + LIFT)
+    rect(cell, METAL3, 2.45, head_top, 2.65, 10.7 + LIFT)
 
     # pull-ups and well tie between the chains
     pullup = pcell("pmos", w="0.3u", l="0.13u", ng="1")
-    place(cell, pullup, 1.695, 8.80)
-    place(cell, pullup, 1.695, 10.05)
-    rect(cell, PSD, 1.515, 8.50, 2.685, 10.65)
-    rect(cell, GATPOLY, 2.035, 9.28, 2.165, 9.87)
-    rect(cell, GATPOLY, 2.035, 8.32, 2.165, 8.62)
-    rect(cell, GATPOLY, 2.035, 8.32, 2.43, 8.62)
-    rect(cell, CONT, 2.20, 8.39, 2.36, 8.55)
-    rect(cell, METAL1, 1.47, 8.34, 2.41, 8.60)
-    rect(cell, ACTIV, 1.60, 10.70, 2.05, 11.10)
-    diff_contact(cell, 1.825, 10.90)
-    rect(cell, NWELL, 1.35, 8.40, 2.85, 11.40)
-    rect(cell, METAL1, 1.765, 8.80, 1.925, 10.90)
+    place(cell, pullup, 1.695, 8.80 + LIFT)
+    place(cell, pullup, 1.695, 10.05 + LIFT)
+    rect(cell, PSD, 1.515, 8.50 + LIFT, 2.685, 10.65 + LIFT)
+    rect(cell, GATPOLY, 2.035, 9.28 + LIFT, 2.165, 9.87 + LIFT)
+    rect(cell, GATPOLY, 2.035, 8.32 + LIFT, 2.165, 8.62 + LIFT)
+    rect(cell, GATPOLY, 2.035, 8.32 + LIFT, 2.43, 8.62 + LIFT)
+    rect(cell, CONT, 2.20, 8.39 + LIFT, 2.36, 8.55 + LIFT)
+    rect(cell, METAL1, 1.47, 8.34 + LIFT, 2.41, 8.60 + LIFT)
+    rect(cell, ACTIV, 1.60, 10.70 + LIFT, 2.05, 11.10 + LIFT)
+    diff_contact(cell, 1.825, 10.90 + LIFT)
+    rect(cell, NWELL, 1.35, 8.40 + LIFT, 2.85, 11.40 + LIFT)
+    rect(cell, METAL1, 1.765, 8.80 + LIFT, 1.925, 10.90 + LIFT)
 
     # sp and sn landings
-    via1(cell, 2.355, 9.05)
-    rect(cell, METAL1, 2.25, 8.80, 2.46, 9.25)
-    via2(cell, 1.65, 9.05)
-    rect(cell, METAL2, 0.88, 8.92, 2.355, 9.18)
-    via1(cell, 0.88, 9.05)
-    rect(cell, METAL1, 2.275, 10.35, 2.435, 10.85)
-    via1(cell, 2.355, 10.7)
-    via2(cell, 2.55, 10.7)
-    rect(cell, METAL2, 2.355, 10.57, WIDTH - 0.88, 10.83)
-    via1(cell, WIDTH - 0.88, 10.7)
+    via1(cell, 2.355, 9.05 + LIFT)
+    rect(cell, METAL1, 2.25, 8.80 + LIFT, 2.46, 9.25 + LIFT)
+    via2(cell, 1.65, 9.05 + LIFT)
+    rect(cell, METAL2, 0.88, 8.92 + LIFT, 2.355, 9.18 + LIFT)
+    via1(cell, 0.88, 9.05 + LIFT)
+    rect(cell, METAL1, 2.275, 10.35 + LIFT, 2.435, 10.85 + LIFT)
+    via1(cell, 2.355, 10.7 + LIFT)
+    via2(cell, 2.55, 10.7 + LIFT)
+    rect(cell, METAL2, 2.355, 10.57 + LIFT, WIDTH - 0.88, 10.83 + LIFT)
+    via1(cell, WIDTH - 0.88, 10.7 + LIFT)
 
     # bn_q: tail gates joined on M2, riser to the row track
     rect(cell, METAL2, 0.81, tail_top + 0.20, WIDTH - 0.81, tail_top + 0.46)
@@ -321,8 +328,8 @@ def draw_degenerated(name, tail_w, switch_w, pair_w, res_l):
 
 unit = draw_unit("qarray_unit", False)
 dummy = draw_unit("qarray_dummy", True)
-half, half_en = draw_degenerated("qarray_half", 4.15, 2, 1.4, 2.0)
-quarter, quarter_en = draw_degenerated("qarray_quarter", 2.35, 1, 0.7, 4.5)
+half, half_en = draw_degenerated("qarray_half", 7.4, 3.9, 1.4, 2.0)
+quarter, quarter_en = draw_degenerated("qarray_quarter", 4.4, 2, 0.7, 4.5)
 
 
 # enable gate: en = qc and not pd, NOR of pd and the inverted code
@@ -480,7 +487,7 @@ for x in (LP_X, LN_X):
 # logic column left of the channel
 LOGIC_X = -9.8
 heights = [HEADER_HEIGHT] + [ENABLE_HEIGHT] * 6
-logic_y = [10.8]
+logic_y = [11.8]
 for height in heights[:-1]:
     logic_y.append(logic_y[-1] + height)
 logic_top = logic_y[-1] + heights[-1]
