@@ -198,7 +198,7 @@ xqsw qtop pd vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u
 xqmirror qmid qgate qtop vdd sg13_lv_pmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
 xqcas bn_q pc qmid vdd sg13_lv_pmos w=20u l=0.3u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
 * line diode, two fingers of the bn_gm diode; rescale it with the Q array's tail density
-xqdiode bn_q bn_q vss vss sg13_lv_nmos w=9.4u l=0.5u ng=2 ad=1.786p as=3.196p pd=10.16u ps=20.16u
+xqdiode bn_q bn_q vss vss sg13_lv_nmos w=16u l=0.5u ng=2 ad=3.04p as=5.44p pd=16.76u ps=33.36u
 
 * bn_buf line, 40 uA
 xbufsw buftop pd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
