@@ -1,10 +1,10 @@
 * gustel: Q-enhanced LC bandpass filter macro top
 .subckt gustel inp inn outp outn lp ln fc4 fc3 fc2 fc1 fc0 qc5 qc4 qc3 qc2 qc1 qc0 pd ibias vdd vss
 
-xbias ibias pd bn_gm bn_q bn_buf vg_in vg_in vdd vss gustel_bias
+xbias ibias pd bn_gm bn_q bn_t bn_buf vg_in vg_in vdd vss gustel_bias
 xgm inp inn lp ln bn_gm vg_in pd vdd vss gustel_gm
 xbank lp ln fc4 fc3 fc2 fc1 fc0 pd vdd vss gustel_capbank
-xqarray lp ln qc5 qc4 qc3 qc2 qc1 qc0 bn_q pd vdd vss gustel_qarray
+xqarray lp ln qc5 qc4 qc3 qc2 qc1 qc0 bn_q bn_t pd vdd vss gustel_qarray
 xbuffer lp ln outp outn bn_buf pd vdd vss gustel_buffer
 
 * estimated wire loads
@@ -16,6 +16,7 @@ cwireln ln vss 19f
 * bias lines from the bias block to each tail row
 cwiregm bn_gm vss 15f
 cwireq bn_q vss 19f
+cwiret bn_t vss 19f
 cwirebuf bn_buf vss 15f
 cwirevg vg_in vss 10f
 * pins to the blocks

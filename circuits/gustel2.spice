@@ -2,16 +2,16 @@
 .subckt gustel2 inp inn outp outn l1p l1n l2p l2n fc4 fc3 fc2 fc1 fc0 qc5 qc4 qc3 qc2 qc1 qc0
 + nc3 nc2 nc1 nc0 pd ibias vdd vss
 
-xbias ibias pd bn_gm bn_q bn_buf vg_in vg_in vdd vss gustel_bias
+xbias ibias pd bn_gm bn_q bn_t bn_buf vg_in vg_in vdd vss gustel_bias
 
 * tank 1: input pair, bank, Q array
 xgm inp inn l1p l1n bn_gm vg_in pd vdd vss gustel_gm
 xbank1 l1p l1n fc4 fc3 fc2 fc1 fc0 pd vdd vss gustel_capbank
-xqarray1 l1p l1n qc5 qc4 qc3 qc2 qc1 qc0 bn_q pd vdd vss gustel_qarray
+xqarray1 l1p l1n qc5 qc4 qc3 qc2 qc1 qc0 bn_q bn_t pd vdd vss gustel_qarray
 
 * tank 2: bank, Q array, followers
 xbank2 l2p l2n fc4 fc3 fc2 fc1 fc0 pd vdd vss gustel_capbank
-xqarray2 l2p l2n qc5 qc4 qc3 qc2 qc1 qc0 bn_q pd vdd vss gustel_qarray
+xqarray2 l2p l2n qc5 qc4 qc3 qc2 qc1 qc0 bn_q bn_t pd vdd vss gustel_qarray
 xbuffer l2p l2n outp outn bn_buf pd vdd vss gustel_buffer
 
 * neutralizer, both directions

@@ -1,5 +1,5 @@
 * gustel_bias: tail bias lines and input gate bias for the Gustel filter
-.subckt gustel_bias ibias pd bn_gm bn_q bn_buf vg_in vg_sense vdd vss
+.subckt gustel_bias ibias pd bn_gm bn_q bn_t bn_buf vg_in vg_sense vdd vss
 
 * power-down inverter
 * Two stacked pull-ups keep two off devices between vdd and vss while pd is high.
@@ -64,6 +64,64 @@ xqmirror qmid pg qtop vdd sg13_lv_pmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.5
 xqcas bn_q pc qmid vdd sg13_lv_pmos w=20u l=0.3u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
 * two fingers of the bn_gm line diode
 xqdiode bn_q bn_q vss vss sg13_lv_nmos w=9.4u l=0.5u ng=2 ad=1.786p as=3.196p pd=10.16u ps=20.16u
+
+* bn_t line, 88 uA a base unit tail at 27 C, shaped in temperature
+* The base units' tails need about 0.31 of their 27 C current at -20 C and 2.55 times at 85 C.
+* The line is a PTAT current less a threshold current, I = (a dVgs - b Vgs)/R, both over rppd,
+* so the resistor corner scales the level and leaves I(T)/I(27 C) alone. The two meet on the
+* line diode, which turns off when the threshold term wins, so the line clips at zero.
+
+* generator switches
+* one wide pd switch on top of every generator PMOS, its few mV common to all copies
+xtgentopsw tgentop pd vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 ad=7.6p as=9.2p pd=43.8u ps=53.4u
+* foot of the PTAT core and the threshold loop
+xtfootsw tfoot pdb vss vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
+
+* PTAT core, 5 uA a side
+* PMOS units 2u by 1u at 2.5 uA/um, strong inversion so every copy tracks; each sits under a
+* cascode on pc so the copies see the same drain voltage at any supply.
+xptatp ptatpmid ptatp tgentop vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xptatpcas ptatleft pc ptatpmid vdd sg13_lv_pmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xptatpd ptatdmid ptatp tgentop vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xptatpdcas ptatp pc ptatdmid vdd sg13_lv_pmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* eight 5u fingers, 0.13 uA/um keeps the pair in weak inversion at ff and 85 C
+xptatn1 ptatleft ptatleft tfoot vss sg13_lv_nmos w=40u l=0.5u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
+* four times xptatn1, dVgs about n Vt ln 4
+xptatn4 ptatwidemid ptatleft ptatres vss sg13_lv_nmos w=160u l=0.5u ng=32 ad=27.2p as=28.9p pd=170.88u ps=181.56u
+* The wide device's drain would follow vdd through pc. Its cascode sits on bn_gm, which holds
+* that drain near ptatleft, because a weak-inversion unit gains about 1% per 10 mV of drain.
+xptatncas ptatp bn_gm ptatwidemid vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=3.4p as=4.25p pd=21.36u ps=26.7u
+* 40 squares, 10.4 k, 5 uA
+xptatres ptatres tfoot vss rppd w=0.5u l=20u b=0
+
+* start-up
+* A long pull-up lifts kick while the core is off, and xkick draws a few uA from the PMOS
+* gates. kick is released by tdrive, which only rises once the PMOS side conducts. Sensing the
+* core's own NMOS diode kept the kick on in the settled state.
+* two in series, long, under 1 uA and two off devices in power-down
+xkickup ptkicktop pd vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xkickup2 ptkick pd ptkicktop vdd sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* strong against the pull-up once tdrive is up
+xkicksense ptkick tdrive tfoot vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* long, about 15 uA from the PMOS gates
+xkick ptatp ptkick tfoot vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* threshold loop, I_n = Vgs(xthreshold)/R
+* xthreshold carries one PTAT copy; xfollow closes the loop and takes I_n from the line diode.
+xtfeed tfeedmid ptatp tgentop vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xtfeedcas tdrive pc tfeedmid vdd sg13_lv_pmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* two 5u fingers, weak inversion, so its Vgs falls fast with temperature
+xthreshold tdrive tgate tfoot vss sg13_lv_nmos w=10u l=0.5u ng=2 ad=1.7p as=2.55p pd=11.36u ps=17.04u
+* wide and short, it works with under 0.1 V from the line at -20 C
+xfollow bn_t tdrive tgate vss sg13_lv_nmos w=40u l=0.13u ng=8 ad=6.8p as=8.5p pd=42.72u ps=53.4u
+* 6 squares, sets b
+xthresres tgate tfoot vss rppd w=0.5u l=3u b=0
+
+* PTAT copy into the line, sets a
+xtout toutmid ptatp tgentop vdd sg13_lv_pmos w=128u l=1u ng=64 ad=21.76p as=22.1p pd=171.36u ps=172.72u
+xtoutcas bn_t pc toutmid vdd sg13_lv_pmos w=128u l=0.3u ng=64 ad=21.76p as=22.1p pd=171.36u ps=172.72u
+* line diode, one base unit tail: three 10.4u fingers at L = 0.5u
+xtdiode bn_t bn_t vss vss sg13_lv_nmos w=31.2u l=0.5u ng=3 ad=5.3p as=7.07p pd=32.96u ps=43.36u
 
 * bn_buf line, 40 uA
 xbufsw buftop pd vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
@@ -145,4 +203,9 @@ xclampshift vgshift pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p 
 xclampvg vg_in pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xclamppg pg pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xclampdrv drvgate pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xclampt bn_t pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xclampptatp ptatp pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xclampptatleft ptatleft pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xclampkick ptkick pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xclamptdrive tdrive pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends gustel_bias

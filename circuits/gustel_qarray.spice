@@ -1,8 +1,11 @@
 * gustel_qarray: Q-enhancement array of switched cross-coupled NMOS pairs
 
-* Every tail is one finger of about 10 um or less, like the bias diode. The
-* kit's narrow-width effect makes narrow fingers carry less than 10 uA/um
-* (about 8 uA/um at 4 um), so the small tails are sized up to match.
+* The bits run from bn_q, a fixed line at 10 uA/um: every tail is one finger of
+* about 10 um or less, like the bias diode. The kit's narrow-width effect makes
+* narrow fingers carry less than 10 uA/um (about 8 uA/um at 4 um), so the small
+* tails are sized up to match. The base runs from bn_t, the line shaped in
+* temperature, at 2.82 uA/um at 27 C on 10.4 um fingers at L = 0.5 um (29.3 uA a
+* finger, 88 uA a unit), and 2.6 times that at 85 C.
 
 * unit cell
 .subckt gustel_qarray_unit lp ln en bn_q vdd vss
@@ -20,13 +23,29 @@ xswitchb mid en tail vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=6.7
 xpullup cs en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 .ends
 
+* base unit cell, same pair, tail and switches for 230 uA at 85 C
+.subckt gustel_qarray_base_unit lp ln en bn_t vdd vss
+* matched to the bit units' pair
+xpairp lp ln cs vss sg13_lv_nmos w=2.3u l=0.13u ng=2 ad=0.437p as=0.782p pd=3.06u ps=5.96u
+* matched to xpairp
+xpairn ln lp cs vss sg13_lv_nmos w=2.3u l=0.13u ng=2 ad=0.437p as=0.782p pd=3.06u ps=5.96u
+* three 10.4 um fingers, 2.82 uA/um at 27 C; 69 mV over the edge at 2.6 times, slow_hot
+xtail tail bn_t vss vss sg13_lv_nmos w=31.2u l=0.5u ng=3 ad=7.488p as=7.488p pd=43.04u ps=43.04u
+* upper half of the enable stack, three 6 um fingers, 47 mV for both at 2.6 times
+xswitcha cs en mid vss sg13_lv_nmos w=18u l=0.13u ng=3 ad=4.32p as=4.32p pd=25.44u ps=25.44u
+* lower half of the enable stack
+xswitchb mid en tail vss sg13_lv_nmos w=18u l=0.13u ng=3 ad=4.32p as=4.32p pd=25.44u ps=25.44u
+* weak, only holds cs at vdd when disabled
+xpullup cs en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+.ends
+
 * base pair, five unit cells as drawn, each with its own mismatch
-.subckt gustel_qarray_base lp ln en bn_q vdd vss
-xunit0 lp ln en bn_q vdd vss gustel_qarray_unit
-xunit1 lp ln en bn_q vdd vss gustel_qarray_unit
-xunit2 lp ln en bn_q vdd vss gustel_qarray_unit
-xunit3 lp ln en bn_q vdd vss gustel_qarray_unit
-xunit4 lp ln en bn_q vdd vss gustel_qarray_unit
+.subckt gustel_qarray_base lp ln en bn_t vdd vss
+xunit0 lp ln en bn_t vdd vss gustel_qarray_base_unit
+xunit1 lp ln en bn_t vdd vss gustel_qarray_base_unit
+xunit2 lp ln en bn_t vdd vss gustel_qarray_base_unit
+xunit3 lp ln en bn_t vdd vss gustel_qarray_base_unit
+xunit4 lp ln en bn_t vdd vss gustel_qarray_base_unit
 .ends
 
 * half-unit cell, degenerated
@@ -97,7 +116,7 @@ xnornd en pd vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps
 xnornq en qcb vss vss sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 .ends
 
-.subckt gustel_qarray lp ln qc5 qc4 qc3 qc2 qc1 qc0 bn_q pd vdd vss
+.subckt gustel_qarray lp ln qc5 qc4 qc3 qc2 qc1 qc0 bn_q bn_t pd vdd vss
 
 * logic supply header
 * The header opens in power-down, so the qc inverters, which pd does not
@@ -120,7 +139,7 @@ xen1 qc1 en1 pd vdl vdd vss gustel_qarray_enable
 xen0 qc0 en0 pd vdl vdd vss gustel_qarray_enable
 
 * base pair
-xbase lp ln enbase bn_q vdd vss gustel_qarray_base
+xbase lp ln enbase bn_t vdd vss gustel_qarray_base
 
 * bits 5 to 2
 * Units are placed one by one so that each draws its own mismatch.

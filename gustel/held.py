@@ -119,6 +119,7 @@ def hold(trim_macro, held_macro):
 ARRAY_INSTANCE = {"gustel": "xqarray", "gustel2": "xqarray1"}
 # a unit cell's tail net that the drawing labels
 UNIT_TAIL_NET = "xbit2_0_tail"
+TAIL_LINE = {"gustel": "bn_t", "gustel2": "bn_t"}
 BASE_ENABLE = "enbase"
 
 
@@ -140,15 +141,15 @@ def subcircuits(text):
     return found
 
 
-def _tails(lines, ground):
-    """(drain net, parsed MOS) of each NMOS whose gate is bn_q and whose source and bulk are ground."""
+def _tails(lines, ground, line="bn_q"):
+    """(drain net, parsed MOS) of each NMOS whose gate is the line and whose source and bulk are ground."""
     tails = []
     for line in lines:
         parsed = parse_mos(line)
         if parsed is None:
             continue
         _, (drain, gate, source, bulk), model, _ = parsed
-        if model.lower() != "sg13_lv_nmos" or gate.lower() != "bn_q" or bulk.lower() != ground:
+        if model.lower() != "sg13_lv_nmos" or gate.lower() != line or bulk.lower() != ground:
             continue
         nets = [drain.lower(), source.lower()]
         if nets.count(ground) == 1:
@@ -176,12 +177,13 @@ def unit_tail(text):
     ground = ports[-1]
 
     if "gustel_qarray_unit" in cells:
-        unit_ports, unit_lines = cells["gustel_qarray_unit"]
-        tails = _tails(unit_lines, unit_ports[-1])
+        unit_cell = "gustel_qarray_base_unit" if "gustel_qarray_base_unit" in cells else "gustel_qarray_unit"
+        unit_ports, unit_lines = cells[unit_cell]
+        tails = _tails(unit_lines, unit_ports[-1], unit_ports[-3])
         if len(tails) != 1:
-            raise NetlistError(f"gustel_qarray_unit holds {len(tails)} tails on bn_q, not one")
+            raise NetlistError(f"{unit_cell} holds {len(tails)} tails, not one")
         base = _instance(lines, "gustel_qarray_base")
-        unit = _instance(cells["gustel_qarray_base"][1], "gustel_qarray_unit")
+        unit = _instance(cells["gustel_qarray_base"][1], unit_cell)
         net, parsed = tails[0]
         return f"{base}.{unit}.{net}", parsed[3]
 
@@ -209,7 +211,7 @@ def tail_deck(macro, codes, top, net, parameters):
     tail = f"xdut.{ARRAY_INSTANCE[top]}.{net}"
     sizes = " ".join(f"{key}={value}" for key, value in parameters.items())
     replica = [
-        f"xheldtail heldtail xdut.bn_q 0 0 sg13_lv_nmos {sizes}",
+        f"xheldtail heldtail xdut.{TAIL_LINE[top]} 0 0 sg13_lv_nmos {sizes}",
         f"eheldtail heldtail 0 {tail} 0 1",
         ".options noopiter",
     ]
