@@ -141,7 +141,7 @@ def subcircuits(text):
     return found
 
 
-def _tails(lines, ground, line="bn_q"):
+def _tails(lines, ground, gate_net="bn_q"):
     """(drain net, parsed MOS) of each NMOS whose gate is the line and whose source and bulk are ground."""
     tails = []
     for line in lines:
@@ -149,7 +149,7 @@ def _tails(lines, ground, line="bn_q"):
         if parsed is None:
             continue
         _, (drain, gate, source, bulk), model, _ = parsed
-        if model.lower() != "sg13_lv_nmos" or gate.lower() != line or bulk.lower() != ground:
+        if model.lower() != "sg13_lv_nmos" or gate.lower() != gate_net or bulk.lower() != ground:
             continue
         nets = [drain.lower(), source.lower()]
         if nets.count(ground) == 1:
