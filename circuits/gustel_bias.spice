@@ -54,13 +54,73 @@ xgmcas bn_gm pc gmmid vdd sg13_lv_pmos w=10u l=0.3u ng=2 ad=1.9p as=3.4p pd=10.7
 * 4.7u at 40 uA matches wide tail fingers at 10 uA/um, narrow fingers run light
 xgmdiode bn_gm bn_gm vss vss sg13_lv_nmos w=4.7u l=0.5u ng=1 ad=1.598p as=1.598p pd=10.08u ps=10.08u
 
-* bn_q line, 80 uA
-* The array hangs about 220 um of tails on this line, so it gets twice the
-* current of the others to settle within 20 ns of pd falling.
-* same switch density as the 40 uA branches
+* bn_q line, 80 uA at 27 C, proportional to absolute temperature
+* The line follows T/300.15 K with a 1/R level, so the Q array's conductance tracks the coil's
+* loss with the codes held. A weak-inversion pair of ratio K with an rppd in the wide device's
+* source sets the core current, n Vt ln K / R, and a chain of copies scales it up to the line.
+* Knobs: xptatres sets the level as 1/R, and xptatwide against xptatunit (K = 8) sets the PTAT
+* voltage. A larger K only changes the level.
+
+* generator foot, one switch under every NMOS of the generator
+* The pair and its resistor share this node, so its few mV move no ratio.
+* 8u, a few mV at about 35 uA
+xgenfoot genfoot pdb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+
+* PTAT core, 2.5 uA each side
+* unit, 4u by 0.5u at 2.5 uA, near the weak-inversion edge so the core starts in a few ns
+xptatunit ptata ptata genfoot vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* eight units
+xptatwide ptatlow ptata ptatres vss sg13_lv_nmos w=32u l=0.5u ng=8 ad=5.44p as=6.8p pd=37.44u ps=46.8u
+* eight units as well, so its gate-source voltage is one PTAT drop below a unit's and the wide
+* device's drain sits one unit gate voltage above its source, as the diode's does
+xptatcas ptatb ncas ptatlow vss sg13_lv_nmos w=32u l=0.5u ng=8 ad=5.44p as=6.8p pd=37.44u ps=46.8u
+* 1.25 uA, half a unit over half a unit, so ncas sits two unit gate voltages up
+xncasfeed ncas ptatb vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xncasdiode ncas ncas ncaslow vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xncasbase ncaslow ncaslow genfoot vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* PMOS pair, 2u by 1u at 2.5 uA; the copy sits under pc like every mirror here
+xptatload ptatb ptatb vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xptatcopy ptatcopymid ptatb vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xptatcopycas ptata pc ptatcopymid vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 81 squares, about 21 k
+xptatres ptatres genfoot vss rppd w=0.5u l=52.5u b=0
+
+* start-up
+* kick rises on a weak pull-up while the pair carries nothing and xstartup pulls the PMOS gates
+* down. The pair's gate, which only the PMOS side can lift, pulls kick down again. A sense on
+* ncas hung, because the diode stack there charged up by coupling with no current in the core.
+* two in series, long, well under 1 uA, and two off devices in power-down
+xkickup kicktop pd vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xkickup2 kick pd kicktop vdd sg13_lv_pmos w=0.5u l=8u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* a unit, about ten times the pull-up once ptata is up
+xkicksense kick ptata genfoot vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* long, about 10 uA out of the PMOS gates while kick is high, so the line overshoots little
+xstartup ptatb kick genfoot vss sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* core copy, 5 uA
+* two PMOS units under pc
+xqcopy qcopymid ptatb vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+xqcopycas qref pc qcopymid vdd sg13_lv_pmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u
+* 1u long, moderate inversion, low enough for the cascode above at 1.08 V
+xqrefdiode qref qref genfoot vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* line master, 20 uA
+* four copies of the diode
+xqsink qsinkmid qref genfoot vss sg13_lv_nmos w=16u l=1u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+* Weak-inversion copies move about 1% per 10 mV of drain voltage, so the cascode holds the
+* sink's drain near the diode's 0.3 V.
+xqsinkcas qgate ncas qsinkmid vss sg13_lv_nmos w=16u l=0.5u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
+* half the 40 uA switch
+xqgatesw qgatetop pd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* one 5u finger, 4 uA/um like the other masters
+xqgatediode qgatemid qgate qgatetop vdd sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xqgatecas qgate pc qgatemid vdd sg13_lv_pmos w=5u l=0.3u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+
+* line, four times the master
+* same switch density as the 40 uA branches, sized for 1.2 times 80 uA
 xqsw qtop pd vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=3.04p as=4.24p pd=17.52u ps=26.12u
-* four 5u fingers, 80 uA
-xqmirror qmid pg qtop vdd sg13_lv_pmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
+* four 5u fingers
+xqmirror qmid qgate qtop vdd sg13_lv_pmos w=20u l=0.5u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
 xqcas bn_q pc qmid vdd sg13_lv_pmos w=20u l=0.3u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u
 * two fingers of the bn_gm line diode
 xqdiode bn_q bn_q vss vss sg13_lv_nmos w=9.4u l=0.5u ng=2 ad=1.786p as=3.196p pd=10.16u ps=20.16u
@@ -144,5 +204,12 @@ xclamptarget vgtarget pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34
 xclampshift vgshift pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xclampvg vg_in pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xclamppg pg pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xclampqgate qgate pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xclampptatb ptatb pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* The generator's NMOS gates clamp onto the foot, so each clamp path still meets the foot switch.
+xclampptata ptata pd genfoot vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xclampncas ncas pd genfoot vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xclampkick kick pd genfoot vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xclampqref qref pd genfoot vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xclampdrv drvgate pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends gustel_bias

@@ -311,3 +311,26 @@ Wake-up runs longer than needed
   is the mean from 165 ns on. That saves about 17 CPU-minutes a CI run over both tops, and the
   one-pole's wake-up at typical is 26.8 ns either way (CI run of commit be304f3, and signoff sim
   of the shorter run, 2026-12-21).
+
+PTAT pair with unequal fingers not PTAT
+  With the wide device drawn as four 8u fingers against a single 4u unit, the pair's voltage was
+  about 27 mV above Vt ln 8 and the line rose only from 0.88 to 1.15 of its 27 C value between
+  -20 and 85 C. The wide device and its cascode are now eight fingers of the unit's 4u, which
+  gives 0.853 to 1.184 at typical (`python3 -m gustel.blocks gustel_bias --corner typical`,
+  2026-12-22).
+
+PTAT start-up sensed a charged diode stack
+  The first start-up turned its kick off from ncas, the cascode gate of the wide device, which
+  is a stack of two diodes fed from the PMOS side. Coupling charged the stack to about 0.46 V at
+  wake-up while the core carried nothing, so the kick never fired and the core crept up on
+  leakage for about 120 ns. The kick is now turned off by the pair's gate through a unit-sized
+  sense, and the start-up device is long, which also cut the line overshoot at slow_cold from
+  159% to 10%.
+
+PTAT bn_q line misses wake-up, supply and level targets (open)
+  The PTAT line holds its shape at every corner (0.851 to 0.857 at -20 C and 1.184 to 1.187 at
+  85 C of its 27 C value) and adds about 16 nA in power-down at fast_hot. It still settles to 1%
+  in 20.8 to 51.9 ns after pd falls (fast_cold to slow_hot), overshoots up to 84% at fast_cold,
+  moves 0.98 to 1.30% per 100 mV of supply and at ss with 286 ohm/sq gives 68.8 uA, 14% under
+  80 uA (the block deck at the five corners, 2026-12-22). The supply term comes mostly from the
+  copies under pc, whose cascode gate moves about 0.75 V per volt of supply. This is not fixed.
