@@ -102,16 +102,17 @@ Held trim, attempt 1: the whole array on a shaped line
   one-pole bw (MHz)     57.9      52.2       90.0      47.4       66.6
   one-pole margin       8         11         13        7          7
   one-pole centre       2438.7    2443.4     2430.7    2448.6     2435.0
-  two-pole bw (MHz)     ATT1G2TYPBW  60.4       62.9      58.3       ATT1G2FHBW
-  two-pole ripple (dB)  ATT1G2TYPRP  0.45       1.17      1.14       ATT1G2FHRP
-  two-pole margin       ATT1G2TYPM  7          9         4          ATT1G2FHM
-  two-pole centre       ATT1G2TYPC  2441.3     2426.0    2444.4     ATT1G2FHC
+  two-pole bw (MHz)     60.5      60.4       62.9      58.3       58.9
+  two-pole ripple (dB)  0.54      0.45       1.17      1.14       0.89
+  two-pole margin       5         7          9         4          4
+  two-pole centre       2445.0    2441.3     2426.0    2444.4     2427.8
   ====================  ========  =========  ========  =========  ========
 
   The one-pole misses at slow_hot (the shaped level follows rppd as R^-3.5, so the wcs resistor
   takes the hot line down to about 1.53 times, and 1.08 V widens it further) and at fast_cold
-  (cold and 1.32 V both narrow it), and the two-pole's centre leaves its window at slow_hot,
-  where the larger array current adds capacitance. Every other held row is met. It could not
+  (cold and 1.32 V both narrow it), and the two-pole's centre leaves its window at both hot
+  corners, where the larger array current adds capacitance. Every other held row is met, the
+  two-pole's bandwidth, ripple and oscillation margin at every corner. It could not
   land, because under such a line the drawn array misses the locked step row at the hot corners
   (109.4 uS at fast_hot and 91.0 uS at slow_hot against 89 uS) and the step_min row at the cold
   ones (3.8 and 11.9 uS against 15 uS), see "Q array steps under the shaped line", and because
@@ -143,7 +144,9 @@ Held trim, attempt 2: the base alone on a steep line
   two-pole centre       2442.8    2447.7     2432.5    2445.4     2431.1
   ====================  ========  =========  ========  =========  ========
 
-  The linear form cannot reach 2.55 at 85 C, and the threshold term, about twice the line at
+  The two-pole met every held row except the ripple at fast_cold, and the one-pole missed the
+  bandwidth at every far corner and the centre at slow_hot. The linear form cannot reach 2.55 at
+  85 C, and the threshold term, about twice the line at
   27 C, moves the line's zero crossing with the process: at -20 C the line was 0.44 of its
   27 C value at tt, 0.14 at ss and 0.64 at ff against the 0.31 the base needs (gustel_bias block
   deck, commit de90667). The generator also missed its wake-up and power-down budgets. The next
@@ -166,10 +169,14 @@ Held trim, attempt 3: the whole array on a PTAT line
   one-pole bw (MHz)     56.7      20.5       133.1     8.1        121.8
   one-pole margin       9         4          23        2          17
   one-pole centre       2438.3    2441.5     2434.2    2446.0     2439.3
-  two-pole bw (MHz)     ATT3G2
+  two-pole bw (MHz)     60.5      3.3        83.5      55.8       75.1
+  two-pole ripple (dB)  0.54      24.1       0.75      2.35       0.89
+  two-pole margin       6         -1         19        -4         12
+  two-pole centre       2444.7    2460.3     2429.7    2440.2     2432.1
   ====================  ========  =========  ========  =========  ========
 
-  A PTAT line corrects only about a third of the drift, and its generator also missed the wake-up
+  A PTAT line corrects only about a third of the drift, the two-pole's held codes still
+  oscillate at both cold corners, and its generator also missed the wake-up
   budget (20.8 to 51.9 ns, up to 84% overshoot) and the supply figure (1 to 1.3% per 100 mV
   against 0.5%). It was not landed.
 
@@ -199,8 +206,10 @@ Q array steps under the shaped line, with the shaping moved to the base
 
 Held rows out of reach with these blocks
   After three attempts the held bandwidth and oscillation-margin rows stay unmet on both tops,
-  and the released circuits keep the fixed bn_q line. The best figures are those of attempt 1
-  (one-pole 47.4 MHz at fast_cold and 90.0 MHz at slow_hot). What limits it is the array, not
+  and the released circuits keep the fixed bn_q line. The best one-pole figures are those of
+  attempt 1 (47.4 MHz at fast_cold and 90.0 MHz at slow_hot, at least 7 codes from oscillation
+  everywhere), and attempts 1 and 2 each met every two-pole row but one (the centre at the hot
+  corners, and the ripple at fast_cold). What limits it is the array, not
   the generator alone. Tracking the coil's 3800 ppm/K needs the array's conductance 1.27 times
   higher at 85 C than at 27 C, so on one line every step grows with it, and with the rppd corner
   on top the locked 89 uS step row fails at the hot corners while the cold corners lose the

@@ -203,11 +203,11 @@ Two commands set up and run everything on a fresh machine:
 | `make layout-png` | Renders `doc/qarray_layout.png` from that GDS (`layout/render.py`) |
 | `make blocks CORNER=...` | Runs each block's own self-check deck at one corner |
 | `make crossings` | Block decks and the trim at the crossing corners of `benches/crossings.toml` (doc/crossings.md) |
-| `make drift` | Trims at 27 C and 1.20 V, holds the codes over temperature and supply (doc/drift.md) |
+| `make drift` | For each top and process: trims at 27 C and 1.20 V, holds the codes over temperature and supply, and wakes the held trim at -20 C with a kick that must ring down (doc/drift.md) |
 | `make model` | Compiles `model/gustel.va` with OpenVAF into `build/gustel.osdi` |
 | `make model-check` | Fits the model at typical and runs the macro's transistors at the model's P1dB, 200 MHz desensitisation and 40 MHz two-tone levels, then prints the compression, desensitisation drop and IIP3 of both (`benches/model_check.py`, 4.9 minutes with two ngspice processes on 2026-12-21) |
 | `make tank-match` | Trims the two-pole, then uncouples its coils and prints each tank's centre and net conductance with the neutralizer off (`benches/tank_match.py`) |
-| `make plots` | The datasheet's plots: response, the two-pole response beside the one-pole, wake-up envelope, drift (from the results of `make drift` in `build/drift`) and the model's compression and intermodulation |
+| `make plots` | The datasheet's plots: response, the two-pole response beside the one-pole, wake-up envelope, drift (from the one-pole results of `make drift` in `build/drift/gustel`) and the model's compression and intermodulation |
 
 The project needs the `signoff` tool, ngspice 45, OpenVAF, KLayout with its Python module, Magic and
 Netgen (which signoff runs for DRC, LVS and extraction), Python 3 with NumPy and pytest, and the
