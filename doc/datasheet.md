@@ -139,13 +139,53 @@ The wake-up state is taken at its DC operating point with the bypass and boost f
 boost's large current in the first nanoseconds is not an AC state, so the wake-up transient
 covers it.
 
+## Held trim
+
+A receiver trims once at 1.20 V and 27 C and holds its codes. The held bench (`benches/held.py`,
+in both macro configurations) trims at each corner's own process and passives at 1.20 V and
+27 C, holds fc and qc (and nc), and evaluates at the corner's supply and temperature. The codes
+to oscillation count from the held qc up to the lowest Q code that oscillates there, and are
+negative when the held code oscillates itself. The held rows are the project's own
+(signoff/gustel_held.limits.toml, signoff/gustel2_held.limits.toml): centre within 10 MHz of
+2.440 GHz, bandwidth 50 to 70 MHz, at least 2 codes to oscillation, and for the two-pole a
+ripple of at most 2 dB.
+
+Held figures at each corner, from the held bench in the two clean-clone CI runs of commit d81cc93 (2026-12-22), which
+printed the same values, on the
+extracted array and the schematics of the other blocks. The tail margin is the unit tail's
+Vds - Vdsat at the held codes, from the operating point without the signal.
+
+One-pole (`signoff/gustel.toml`):
+
+| Corner | Codes held | Centre (MHz) | Bandwidth (MHz) | Gain (dB) | Codes to oscillation | Tail margin (mV) |
+|---|---|---|---|---|---|---|
+| typical | 15, 16 | 2438.5 | 59.8 | 8.2 | 9 | 231.0 |
+| slow_cold | 6, 16 | 2440.4 | 4.2 | 29.9 | 1 | 104.8 |
+| slow_hot | 6, 16 | 2436.3 | 159.1 | -2.0 | 28 | 83.8 |
+| fast_cold | 26, 15 | 2444.2 | 24.7 | 17.2 | -3 | 376.9 |
+| fast_hot | 26, 15 | 2440.7 | 137.5 | 0.8 | 22 | 361.5 |
+
+Two-pole (`signoff/gustel2.toml`):
+
+| Corner | Codes held | Centre (MHz) | Bandwidth (MHz) | Ripple (dB) | Gain (dB) | Codes to oscillation | Tail margin (mV) |
+|---|---|---|---|---|---|---|---|
+| typical | 13, 19, 3 | 2445.1 | 60.8 | 0.59 | 6.4 | 6 | 230.9 |
+| slow_cold | 5, 20, 3 | 2437.9 | 57.4 | 1.90 | 8.9 | -4 | 104.8 |
+| slow_hot | 5, 20, 3 | 2431.6 | 98.1 | 0.56 | -11.5 | 24 | 83.7 |
+| fast_cold | 25, 18, 3 | 2438.7 | 61.4 | 0.96 | 5.6 | -7 | 376.8 |
+| fast_hot | 25, 18, 3 | 2434.0 | 88.7 | 0.67 | -7.9 | 18 | 361.4 |
+
+The released circuit does not meet the held bandwidth and oscillation-margin rows, because the
+Q array's line current is fixed while the coil's loss follows its 3800 ppm/K. Three attempts to
+shape the line in temperature are recorded in doc/failures.rst with their held figures. None
+landed, because each broke a locked row or a budget of its own (the step row of the Q array, the
+bias line's wake-up or power-down current).
+
 ## Drift with the codes held
 
-A trim holds only near its own temperature and supply, because the coil's loss rises with
-temperature and the Q array's current does not follow it. With the codes held, the bandwidth
-moves about 1.5 MHz/K and -0.095 MHz/mV while the centre stays within 2.1 MHz. The receiver
-must follow these rules (from `make drift` on 2026-12-21 on the circuits of commit e735d5c,
-schematic blocks with the extracted Q array, doc/drift.md):
+With the codes held, the one-pole's bandwidth moves about 1.5 MHz/K and -0.095 MHz/mV while the
+centre stays within 2.1 MHz. The receiver must follow these rules (from `make drift`,
+2026-12-22 on the circuits of commit d81cc93, doc/drift.md):
 
 | Rule | Figure |
 |---|---|
@@ -155,10 +195,15 @@ schematic blocks with the extracted Q array, doc/drift.md):
 | Q codes from the trimmed code to oscillation at the trim point | 9 (8 at ff), one code used up every 4.5 K of cooling |
 | Frequency code | needs no retrim for drift |
 
+The two-pole holds 50 to 70 MHz for about 9 K of cooling (18 C) and 28 K of warming (55 C) from
+a 27 C trim, moves little with the supply, and oscillates after 21 to 24 K of cooling, so it must
+be retrimmed after 6 K of cooling or 20 K of warming (same run). Its AC response at -20 C still
+looks like a good trim while one mode of the coupled pair oscillates.
+
 ![Bandwidth of held codes against temperature](drift.png)
 
-The drift plot is drawn by `doc/plots.py` from the `make drift` run of doc/drift.md
-(2026-12-21, the circuits of commit e735d5c, extracted array).
+The drift plot was drawn by `doc/plots.py` from the one-pole results of the `make drift` run of
+2026-12-21. The rerun of doc/drift.md gave the same one-pole figures, and the plot was not redrawn.
 
 ## Behavioural model
 
@@ -389,7 +434,8 @@ The picture is rendered from the GDS by `layout/render.py` (`make layout-png`).
 - The Q array is the one drawn block; the other five blocks have no layout yet and are simulated
   from their schematics with estimated wire loads.
 - The filter does not track temperature. A held trim oscillates after 38 to 40 K of cooling, so
-  the receiver must retrim as above.
+  the receiver must retrim as above, and the held bandwidth and oscillation-margin rows are not
+  met at the far corners (signoff/pending).
 - The input pair gives 1.78 mS of differential transconductance at typical, below the plan's
   2.2 mS, because it was scaled down to raise the in-band P1dB (doc/failures.rst). The gain
   and the noise figure pay for it. The noise figure estimate exceeds 15 dB at slow_hot and at the
@@ -403,7 +449,5 @@ The picture is rendered from the GDS by `layout/render.py` (`make layout-png`).
 - The two-pole's planted fault (gustel2_coil2_swapped) fails its ripple row by 0.05 to 0.28 dB
   at three corners and passes at two, because the trim walks the Q code down to a wide
   passband where the tilt weighs less. Its bandwidth and rejection miss their rows by far more.
-- The two-pole has no Verilog-A model, and it has not been run at the crossing corners or held
-  over temperature: `make crossings`, `make drift` and the model benches cover the one-pole
-  alone. The plan expects a held two-pole trim to oscillate after roughly 15 to 20 K of cooling,
-  which no run here has measured.
+- The two-pole has no Verilog-A model, and it has not been run at the crossing corners:
+  `make crossings` and the model benches cover the one-pole alone.

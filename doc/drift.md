@@ -8,43 +8,46 @@ page records how far a trim made at 1.20 V and 27 C holds, and how far it is fro
 
 ## The run
 
-`make drift` runs `benches/drift.py`. For each MOS process it trims at 1.20 V and 27 C with the
-trim bench's own search and grid, then holds both codes and runs one macro AC analysis at each
-point below. The held points use a 1 MHz grid (1101 points from 1.9 to 3.0 GHz) instead of the
-trim's 4 MHz, because the passband narrows to a few MHz close to oscillation.
+`make drift` runs `benches/drift.py` for each top, the one-pole first. For each MOS process it
+trims at 1.20 V and 27 C with the trim bench's own search and grid, then holds the codes (fc and
+qc, and nc for the two-pole) and runs one macro AC analysis at each point below. The held points
+use a 1 MHz grid instead of the trim's 4 MHz (1101 points from 1.9 to 3.0 GHz for the one-pole,
+701 from 2.1 to 2.8 GHz for the two-pole), because the passband narrows to a few MHz close to
+oscillation.
 
 | Sweep | Points |
 |---|---|
 | Temperature at 1.20 V | -20, -10, 0, 10, 20, 27, 30, 40, 50, 60, 70, 80, 85 C |
 | Supply at 27 C | 1.08, 1.32 V |
 
-Each point reports the centre, the -3 dB bandwidth and the gain from `Macro.figures_at`, and the
-sign test on the lp-ln impedance at the centre (stable or oscillating). At -20 C the script also
-finds the lowest Q code that oscillates at the held frequency code, and runs one wake-up
-transient with the held codes. That transient releases pd at 5 ns and kicks the tank 20 ns
-later with the ring-down bench's pulse (100 uA for 20 ps from lp to ln), because ngspice devices
-are silent in transient and an unstable tank would otherwise wait for numerical noise to start.
-It runs to 405 ns under the ring-down settings (trapezoidal, 8 ps), and the output envelope is
-averaged over its last 50 ns.
+Each point reports the centre, the -3 dB bandwidth, the gain (and the two-pole's ripple) from
+the trim bench's own figures, and the sign test at the centre (stable or oscillating). The codes
+to oscillation are counted as the held bench counts them, from the held qc up to the lowest Q
+code that oscillates with the other codes held, and negative when the held code oscillates
+itself, at 27 C and at -20 C. At -20 C the script also runs one wake-up transient with the held
+codes. That transient releases pd at 5 ns and kicks the tank (tank 1 of the two-pole) 20 ns
+later with the ring-down bench's pulse (100 uA for 20 ps), because ngspice devices are silent
+in transient and an unstable tank would otherwise wait for numerical noise to start. It runs to
+405 ns under the ring-down settings (trapezoidal, 8 ps), and the output envelope is averaged
+over its last 50 ns. The held trim rings down when that late envelope is under a tenth of the
+envelope 40 ns after release, and the script fails when it does not.
 
 The processes are paired with passives as in the lock. tt uses typical passives, ss uses
 worst-case rppd and cap_cmim, and ff uses best-case ones. Every point is a corner of its own,
-named for instance `drift_ss_1p20v_minus20c`, and runs in its own folder under `build/drift/`.
-The tables are written to `build/drift/summary.md`. The script exits non-zero when a process
-fails or a point has no measurable passband.
+named for instance `drift_ss_1p20v_minus20c`, and runs in its own folder under
+`build/drift/TOP/`. The tables are written to `build/drift/TOP/summary.md`. The script exits
+non-zero when a process fails, a point has no measurable passband or a wake-up does not ring
+down.
 
-All figures here are from the five schematic blocks with the drawn Q array's extracted netlist
-(build/pex/gustel_qarray.spice), run on 2026-12-21 with `make drift` (`python3
-benches/drift.py`, two processes at a time) on the circuits of commit e735d5c, after the input
-stage was scaled to 0.75 for the in-band P1dB. The envelope's spread over the last 50 ns is read
-from each process's `build/drift/PROCESS/result.json` of the same run. The previous run of this
-page was on the circuits of commit 4a2c00e, before the input stage was scaled. Against it every
-process trims to the same codes, the centres lie 2.1 to 2.3 MHz higher, the bandwidths (counted
-negative where the tank oscillates) are 0.9 to 1.2 MHz lower at every point, the temperature
-edges and the onset of oscillation have moved 0.6 to 0.7 K warmer and the supply edges 9 to
-14 mV lower.
+All figures here are from the schematic blocks with the drawn Q array's extracted netlist
+(build/pex/gustel_qarray.spice), run on 2026-12-22 with `make drift` (`benches/drift.py`, two
+processes at a time for each top, both tops side by side) on the circuits of commit d81cc93.
+Both runs exited non-zero, because no held wake-up at -20 C rings down. The one-pole's figures
+equal those of the previous run of this page (2026-12-21, the circuits of commit e735d5c) at
+every point. The codes to oscillation at -20 C read -2 where that run printed -1, because the
+count for an oscillating held code now stops at the highest stable code.
 
-## Results
+## One-pole
 
 Each process trims to the same Q code within one. The first code that oscillates at 1.20 V and
 27 C is nine Q codes above the trimmed one at tt and ss, and eight at ff.
@@ -55,7 +58,7 @@ Each process trims to the same Q code within one. The first code that oscillates
 | ss | wcs | 6 | 16 | 2440.2 | 59.8 |
 | ff | bcs | 26 | 15 | 2442.2 | 56.7 |
 
-### Temperature at 1.20 V
+### One-pole, temperature at 1.20 V
 
 | Temperature (C) | tt centre (MHz) | tt bandwidth (MHz) | ss centre (MHz) | ss bandwidth (MHz) | ff centre (MHz) | ff bandwidth (MHz) |
 |---|---|---|---|---|---|---|
@@ -79,7 +82,7 @@ passband), and falls to -0.7 dB at 85 C. The AC width alone cannot tell the two 
 the passband is 9.9 MHz wide (tt) and looks like a stable one, but the net conductance is
 negative.
 
-### Supply at 27 C
+### One-pole, supply at 27 C
 
 | Supply (V) | tt centre (MHz) | tt bandwidth (MHz) | ss centre (MHz) | ss bandwidth (MHz) | ff centre (MHz) | ff bandwidth (MHz) |
 |---|---|---|---|---|---|---|
@@ -87,20 +90,20 @@ negative.
 | 1.20 | 2438.5 | 59.8 | 2440.2 | 59.8 | 2442.2 | 56.7 |
 | 1.32 | 2439.3 | 49.2 | 2441.6 | 49.0 | 2442.3 | 46.7 |
 
-### Edges, oscillation and wake-up
+### One-pole, edges, oscillation and wake-up
 
 The edges are interpolated linearly between the points above, walking away from the trim point
 until the bandwidth leaves 50 to 70 MHz (the centre never leaves 2430 to 2450 MHz). The onset of
 oscillation is where the bandwidth, counted negative when the sign test fails, crosses zero.
-The codes to oscillation count from the held qc up to the lowest Q code that oscillates at the
-held fc and 1.20 V, so -1 means that the held code is one above it. The envelopes are those of
+The codes to oscillation are those of the held bench's count above, so -2 means that the held
+code is one above the lowest code that oscillates. The envelopes are those of
 the wake-up transient at -20 C.
 
-| Process | Cold edge (C) | Hot edge (C) | Low supply edge (V) | High supply edge (V) | Oscillation onset (C) | Codes to oscillation at 27 C | Codes to oscillation at -20 C | Envelope 40 ns after release (mV) | Envelope, last 50 ns (mV) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 20.5 | 33.7 | 1.101 | 1.311 | -13.2 | 9 | -1 | 1.98 | 86.4 |
-| ss | 20.5 | 33.7 | 1.103 | 1.309 | -13.2 | 9 | -1 | 1.94 | 84.7 |
-| ff | 22.6 | 35.7 | beyond 1.08 | 1.280 | -11.1 | 8 | -1 | 2.46 | 103 |
+| Process | Cold edge (C) | Hot edge (C) | Low supply edge (V) | High supply edge (V) | Oscillation onset (C) | Codes to oscillation at 27 C | Codes to oscillation at -20 C | Envelope 40 ns after release (mV) | Envelope, last 50 ns (mV) | Rings down |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 20.5 | 33.7 | 1.101 | 1.311 | -13.2 | 9 | -2 | 1.98 | 86.4 | no |
+| ss | 20.5 | 33.7 | 1.103 | 1.309 | -13.2 | 9 | -2 | 1.94 | 84.7 | no |
+| ff | 22.6 | 35.7 | beyond 1.08 | 1.280 | -11.1 | 8 | -2 | 2.46 | 103 | no |
 
 The wake-up transient at -20 C confirms the sign test. The kick leaves about 2 mV at the output,
 and instead of ringing down it grows into a limit cycle of 85 to 103 mV that holds steady (its
@@ -112,6 +115,48 @@ the frequency code never needs a retrim for drift. The bandwidth moves by about 
 by about -0.095 MHz/mV of supply, and it is the bandwidth that sets every limit below. The three
 processes behave almost alike, because the tail currents come from the external reference and
 the coil's loss does not depend on the MOS corner.
+
+## Two-pole
+
+The two-pole trims to fc 13, qc 19, nc 3 at tt (2445.1 MHz, 60.8 MHz wide, 0.56 dB of ripple), fc
+5, qc 20, nc 3 at ss (2437.0 MHz, 60.0 MHz, 0.57 dB) and fc 25, qc 18, nc 3 at ff (2437.0 MHz,
+60.8 MHz, 0.51 dB). The first oscillating Q code lies 6, 5 and 6 codes above the trimmed one at
+1.20 V and 27 C. The table gives tt; ss and ff follow it within a few MHz and a few tenths of a
+dB, and `build/drift/gustel2/summary.md` of the run holds all three.
+
+| Temperature (C) | Centre (MHz) | Bandwidth (MHz) | Gain (dB) | Ripple (dB) | Sign test |
+|---|---|---|---|---|---|
+| -20 | 2447.2 | 60.4 | 7.6 | 0.56 | oscillates |
+| -10 | 2446.8 | 56.1 | 10.0 | 2.85 | oscillates |
+| 0 | 2425.0 | 4.2 | 25.7 | 22.8 | oscillates |
+| 10 | 2425.7 | 11.4 | 17.4 | 14.3 | stable |
+| 20 | 2445.5 | 58.7 | 8.5 | 1.22 | stable |
+| 27 | 2445.1 | 60.9 | 6.3 | 0.56 | stable |
+| 40 | 2444.3 | 62.9 | 2.2 | 1.04 | stable |
+| 50 | 2443.7 | 67.2 | -0.9 | 1.04 | stable |
+| 60 | 2443.1 | 73.4 | -3.7 | 0.92 | stable |
+| 85 | 2441.6 | 93.0 | -9.6 | 0.61 | stable |
+| 27, 1.08 V | 2443.8 | 61.8 | 3.2 | 0.95 | stable |
+| 27, 1.32 V | 2446.1 | 58.5 | 8.9 | 1.37 | stable |
+
+On cooling one mode of the coupled pair narrows first. Below about 18 C the response splits into
+a narrow peak (11 MHz wide and 14 dB of ripple at 10 C), and below about 3 to 6 C that mode
+oscillates while the other still shows a 56 to 60 MHz passband. At -20 C the AC response looks
+like a good trim, 60.4 MHz wide with 0.56 dB of ripple, but the held codes are 5 to 6 codes
+above the lowest oscillating one, and the wake-up transient grows from a 3.6 to 4.6 mV kick into
+a limit cycle of 159 to 162 mV in every process. On warming the passband widens to 70 MHz at
+about 55 C and to 93 MHz at 85 C with -9.6 dB of gain, while the ripple stays under 1.1 dB. The
+supply moves the two-pole much less than the one-pole: from 1.08 to 1.32 V the bandwidth stays
+between 56.7 and 61.8 MHz, and the ripple reaches 2.3 dB at ss and 1.32 V.
+
+| Process | Cold edge (C) | Hot edge (C) | Oscillation onset (C) | Codes to oscillation at 27 C | Codes to oscillation at -20 C | Envelope 40 ns after release at -20 C (mV) | Envelope, last 50 ns (mV) | Rings down |
+|---|---|---|---|---|---|---|---|---|
+| tt | 18.2 | 54.6 | 2.7 | 6 | -5 | 3.61 | 159 | no |
+| ss | 18.6 | 56.6 | 5.5 | 5 | -6 | 4.59 | 160 | no |
+| ff | 18.2 | 54.5 | 2.7 | 6 | -5 | 3.97 | 162 | no |
+
+The edges are where the bandwidth leaves 50 to 70 MHz. The held ripple row of the held bench
+(at most 2 dB) is crossed about where the cold bandwidth edge lies, at 20 C at ss.
 
 ## Rule for the receiver
 
@@ -130,7 +175,7 @@ The filter oscillates once the die has cooled 38 to 40 K below its trim temperat
 codes above the trimmed one (eight at ff), and cooling uses up that margin at about one code
 every 4.5 K (nine codes over the 40.2 K down to the onset at tt and ss, eight over 38.1 K at ff,
 which is one every 4.8 K). At -20 C the held code is already one code above the first
-oscillating code.
+oscillating code, and the wake-up transient there does not ring down in any process.
 
 For the receiver this gives three rules:
 
@@ -145,6 +190,20 @@ For the receiver this gives three rules:
   one code for every 4.5 K of warming from the trim temperature. This tracking was derived from
   the tables and has not been run as a bench.
 
+The two-pole holds its window for about 9 K of cooling and 28 K of warming from a 27 C trim, and
+it oscillates after 21 to 24 K of cooling, so for the two-pole:
+
+- Retrim whenever the temperature has fallen 6 K or risen 20 K since the last trim. The supply
+  needs no retrim over 1.08 to 1.32 V by the bandwidth, but the ripple reaches 2.3 dB at 1.32 V
+  at ss.
+- Never wake the two-pole at codes trimmed more than 20 K warmer than the die. Its AC response
+  there can look like a good trim while one mode oscillates.
+
+The one-pole rules above hold as they were. A retrim needs an AC sweep that the receiver does
+not have, so these rules stand in for the temperature tracking that the held rows ask for, which
+no recorded attempt delivered in a form that could be released (doc/failures.rst).
+
 What was not run: held codes at the crossing corners, temperature and supply moved together,
-mismatch samples, a wake-up transient at 85 C (the filter is 146 to 149 MHz wide and stable
-there by the sign test), and layout of the blocks other than the Q array.
+mismatch samples, a wake-up transient at 85 C (the one-pole is 146 to 149 MHz wide there and the
+two-pole 92 to 94 MHz, both stable by the sign test), and layout of the blocks other than the
+Q array.
