@@ -36,32 +36,25 @@ def main():
     codes, figures = macro.trimmed()
     centre = figures["centre"]
 
-    # pulse and quiet runs on one grid in one session; the quiet run on a coarser grid, which
-    # measures the floor, runs beside them in its own process
+    # The pulse and quiet runs share one grid, and the quiet run on a coarser grid measures the
+    # floor. Each runs in its own ngspice process beside the others, so a run's wall time is that
+    # of one transient.
     sources = [
         f"vpd pdsrc 0 pulse({macro.vdd} 0 {RELEASE} 100p 100p 1 2)",
         "vemf emf 0 0",
-        *macro.probe_sources(f"pulse({pulse(PULSE_AMPS)})"),
     ]
-    control = [
-        "save outp outn",
-        "{tran}",
-        "wrdata pulse.txt v(outp,outn)",
-        f"alter @{macro.probe}[pulse] = [ {pulse(0)} ]",
-        "{tran}",
-        "wrdata quiet.txt v(outp,outn)",
-    ]
-    coarser = [
-        "save outp outn",
-        "{tran}",
-        "wrdata coarser.txt v(outp,outn)",
-    ]
+
+    def deck(amps, name, step=None):
+        control = ["save outp outn", "{tran}", f"wrdata {name}.txt v(outp,outn)"]
+        return macro.transient(codes, [*sources, *macro.probe_sources(f"pulse({pulse(amps)})")], control,
+                               STOP, step)
+
     decks = {
-        "ringdown": macro.transient(codes, sources, control, STOP),
-        "floor": macro.transient(codes, [*sources[:2], *macro.probe_sources(f"pulse({pulse(0)})")], coarser,
-                                 STOP, FLOOR_STEP),
+        "pulse": deck(PULSE_AMPS, "pulse"),
+        "quiet": deck(0, "quiet"),
+        "floor": deck(0, "coarser", FLOOR_STEP),
     }
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=len(decks)) as pool:
         runs = [pool.submit(macro.session.run, body, name=name) for name, body in decks.items()]
         for run in runs:
             run.result()

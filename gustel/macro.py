@@ -198,8 +198,6 @@ class Macro:
         ])
 
     # The same transient benches serve both tops through these.
-    probe = "iprobe"
-
     def probe_sources(self, waveform):
         """The current probe across the tank that takes a pulse, driven by waveform."""
         return [f"iprobe ln lp {waveform}"]

@@ -38,8 +38,6 @@ class Macro2(Macro):
     def code_alters(self, fc, qc, nc):
         return code_lines2(fc, qc, nc, self.vdd)
 
-    probe = "iprobe1"
-
     def probe_sources(self, waveform):
         """The pulse goes into tank 1; tank 2's probe stays quiet."""
         return [f"iprobe1 l1n l1p {waveform}", "iprobe2 l2n l2p 0"]

@@ -120,9 +120,10 @@ half of the rest (Makefile). The clean-clone run of commit 941d8ea took 34.9 min
 machine's 8 cores and 203.5 CPU-minutes of user time (2.5 of system time) in all, against the
 specification's 30-minute aim and a budget of about 200 CPU-minutes, so a 2-core machine would
 need about 105 minutes. Before the two-pole configuration came in, the clean-clone run of commit
-296f531 took 15.8 minutes and 112 CPU-minutes for the other two. To make room, the ring-down's
-floor run now stops at 62 ns and the wake-up run at 215 ns on both tops (doc/failures.rst).
-Earlier runs are in the history of this file.
+296f531 took 15.8 minutes and 112 CPU-minutes for the other two. The wake-up run stops at
+215 ns on both tops. The ring-down's floor run once stopped at 62 ns to save time, which
+narrowed its check, and it runs over the whole 40 to 200 ns window again (doc/failures.rst,
+"Ring-down floor run"). Earlier runs are in the history of this file.
 
 The table gives each bench's runs per CI and the wall time of one run inside the CI run of
 941d8ea, with every core loaded, read from the run folders. The two-pole's runs are slower
@@ -151,9 +152,12 @@ sign test only where the search reads it, which is 11 of 43 analyses at typical 
 operating points failed direct Newton at every trim point we looked at and ended in dynamic gmin
 stepping, so the points now start there (`noopiter`). Seeding the operating points from the run's first solution did
 not pay, because the bank's and the Q array's nodes follow the code bits (doc/failures.rst).
-The ring-down's three transients keep the 8 ps and 6 ps trapezoidal steps that
-tests/test_rlc.py holds, and the floor run runs beside the pulse and quiet runs up to 62 ns.
-The wake-up's single 215 ns transient at 8 ps cannot be split.
+The ring-down's pulse and quiet transients keep the 8 ps trapezoidal step that tests/test_rlc.py
+holds, and the floor run repeats the quiet one at 10 ps. The three run to 203 ns, each in its own
+ngspice process, so one ring-down takes the wall time of one transient: the two-pole's at
+slow_hot took 7.2 minutes and 12.8 CPU-minutes with `signoff sim` (2026-12-22, with another
+ring-down beside it for its first three minutes), and the one-pole's at typical 1.9 minutes and
+4.4 CPU-minutes alone. The wake-up's single 215 ns transient at 8 ps cannot be split.
 
 The two-pole's trim (gustel/trim2.py) works the same way over three codes. At typical in the CI
 run of 941d8ea it took 34 responses and 13 sign tests, each sign test an AC analysis of tank 1's
