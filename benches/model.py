@@ -527,7 +527,7 @@ class FittedModel:
                 raise spice.SimulationError(f"SPICE_USERINIT_DIR names {given}, which holds no .spiceinit")
             text = path.read_text()
         else:
-            text = spice._init_lines()
+            text = spice.init_lines()
         return text.rstrip("\n") + f"\nosdi {OSDI}\n"
 
     def deck(self, fc, qc, sources, control, title):

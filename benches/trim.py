@@ -14,6 +14,7 @@ def main():
     search, result = macro.trim()
     fc, qc = result.fc, result.qc
     figures = macro.figures_at(fc, qc)
+    macro.keep_trim((fc, qc), figures)
 
     # neighbours for the step sizes and the stability margin
     around = search.points([(code, qc) for code in (fc - 1, fc + 1) if 0 <= code <= 31]

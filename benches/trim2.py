@@ -15,6 +15,7 @@ def main():
     search, result = macro.trim()
     codes = fc, qc, nc = result.fc, result.qc, result.nc
     figures = macro.figures_at(*codes)
+    macro.keep_trim(codes, figures)
 
     # neighbours for the step sizes and the stability margin
     around = search.points([(code, qc, nc) for code in (fc - 1, fc + 1) if 0 <= code <= 31])

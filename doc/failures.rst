@@ -460,3 +460,13 @@ Wake-up runs longer than needed
   is the mean from 165 ns on. That saves about 17 CPU-minutes a CI run over both tops, and the
   one-pole's wake-up at typical is 26.8 ns either way (CI run of commit be304f3, and signoff sim
   of the shorter run, 2026-12-21).
+
+Two-pole ring-downs past the bench time-out
+  The clean-clone CI runs of commit d81cc93 (2026-12-22) ended in SIGNOFF FAIL for gustel2,
+  because two and then four of its five ring-downs ran past the bench's 30-minute default. Each
+  ring-down ran its pulse and quiet transients one after the other in one ngspice process, with
+  the floor run beside them, and on a loaded machine one run took 19 to 28 minutes where the CI
+  run of commit 941d8ea had taken 9 to 13 with the same first two transients. The pulse, quiet and
+  floor transients now run each in its own process. The one-pole at typical reads the same ratio,
+  1.9e-9, and floor, 2.0e-10 V, as the runs before the split (`signoff sim`, 2026-12-22), and the
+  two-pole's ring-down and wake-up have a 60-minute time-out.

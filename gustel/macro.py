@@ -1,7 +1,11 @@
 """The assembled filter on its bench fixture: AC points, the trim and the shared transient set-up."""
 
+import hashlib
+import json
 import math
+import os
 import re
+import threading
 from dataclasses import replace
 from pathlib import Path
 
@@ -16,6 +20,14 @@ FINE_POINTS = 276
 PROBE_POINTS = 56
 ROW_CENTRE = 2440.0
 ROW_BANDWIDTH = 60.0
+
+# The ring-down and wake-up benches start from the trim. Where the trim bench has already run on
+# the same deck, they take its codes and figures from here instead of trimming again, which saves
+# one trim a run (about 1.7 CPU-minutes of the two-pole's). The file's name is a digest of all
+# that decides the trim, so a changed deck, corner or search code finds no file.
+KEPT_TRIMS = spice.ROOT / "build" / "trims"
+TRIM_SOURCES = ("gustel/macro.py", "gustel/macro2.py", "gustel/trim.py", "gustel/trim2.py",
+                "gustel/measure.py", "gustel/spice.py")
 
 # -45 dBm available from 100 ohm: EMF amplitude sqrt(8 R P)
 TONE_DBM = -45.0
@@ -203,12 +215,57 @@ class Macro:
         return [f"iprobe ln lp {waveform}"]
 
     def trimmed(self):
-        """Trim, close the AC session and return the codes and the figures at them."""
+        """The trimmed codes and the figures at them: the trim bench's where it has run on the
+        same deck, else a trim here, which is then kept for the next bench."""
+        kept = self.kept_trim()
+        if kept is not None:
+            print("note: codes and figures from a trim of the same deck kept in build/trims")
+            return kept
         _, result = self.trim()
         codes = self.codes_of(result)
         figures = self.figures_at(*codes)
         self.close()
+        self.keep_trim(codes, figures)
         return codes, figures
+
+    def trim_key(self):
+        """A digest of the deck the AC points load (comment lines left out, because signoff names
+        the bench in the cells' first line), the supply and temperature, and the search's code."""
+        session = self.session
+        init = Path(os.environ.get("SPICE_USERINIT_DIR") or "/nonexistent") / ".spiceinit"
+        decks = [session.header.read_text(), session.cells.read_text(),
+                 (spice.ROOT / "circuits" / f"{session.top}.spice").read_text(),
+                 fixture_text(self.fixture), "\n".join(self.ac_sources()),
+                 init.read_text() if init.exists() else spice.init_lines()]
+        digest = hashlib.sha256(f"{type(self).__name__} {self.vdd!r} {self.temp!r}".encode())
+        for text in decks:
+            lines = [line for line in text.splitlines() if not line.lstrip().startswith("*")]
+            digest.update("\n".join(lines).encode() + b"\0")
+        for source in TRIM_SOURCES:
+            digest.update((spice.ROOT / source).read_bytes() + b"\0")
+        return digest.hexdigest()
+
+    def keep_trim(self, codes, figures):
+        """Keep a trim for later benches on the same deck; written whole, because benches of
+        one corner may run side by side."""
+        KEPT_TRIMS.mkdir(parents=True, exist_ok=True)
+        path = KEPT_TRIMS / f"{self.trim_key()}.json"
+        partial = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
+        partial.write_text(json.dumps({"codes": [int(code) for code in codes],
+                                       "figures": {name: float(value) for name, value in figures.items()}}))
+        os.replace(partial, path)
+
+    def kept_trim(self):
+        """The kept codes and figures of a trim of this deck, or None."""
+        path = KEPT_TRIMS / f"{self.trim_key()}.json"
+        if not path.exists():
+            return None
+        try:
+            kept = json.loads(path.read_text())
+            return tuple(int(code) for code in kept["codes"]), {name: float(value) for name, value in kept["figures"].items()}
+        except (ValueError, KeyError, TypeError, AttributeError) as error:
+            print(f"note: kept trim {path.name} unreadable ({error}); trimming again")
+            return None
 
     def codes_of(self, result):
         return result.fc, result.qc

@@ -129,7 +129,7 @@ def temperature(name=None):
     return float(corner_settings(name or corner_name())["temp"])
 
 
-def _init_lines():
+def init_lines():
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck"]
     lines += [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
@@ -143,7 +143,7 @@ def environment(folder):
         # Runs of one folder may start side by side, so the file is replaced whole, never
         # rewritten in place where another ngspice could read it half written.
         init = Path(folder) / ".spiceinit"
-        text = _init_lines()
+        text = init_lines()
         if not init.exists() or init.read_text() != text:
             partial = init.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
             partial.write_text(text)

@@ -113,6 +113,38 @@ ripple_corners: with the neutralizer's tank-2 to tank-1 direction reversed the t
 0.96 to 1.28 dB, over the limit at typical, slow_hot and fast_hot, with 65 to 74 MHz of
 bandwidth. The neutralizer's own figures and the match of the two tanks are in the datasheet.
 
+## Results, held trim
+
+A receiver trims once at 1.20 V and 27 C and holds its codes. The held bench
+(`benches/held.py`, one per macro configuration) trims each corner's process and passives at
+1.20 V and 27 C, holds the codes and evaluates the response at the corner's own supply and
+temperature. Its rows are the project's own (signoff/gustel_held.limits.toml,
+signoff/gustel2_held.limits.toml). The figures come from the held bench in the CI run of
+HELDRUN on the extracted arrays and the schematics of the other blocks. The
+codes to oscillation are negative where the held code oscillates itself. Per-corner values are
+in `doc/datasheet.md`, "Held trim".
+
+| Top | Row | Limit | Typical | Worst case | Status |
+|---|---|---|---|---|---|
+| gustel | held_center | 2430 to 2450 MHz | 2438.5 MHz | 2436.3 MHz (slow_hot), 2444.2 MHz (fast_cold) | met |
+| gustel | held_bandwidth | 50 to 70 MHz | 59.8 MHz | 4.2 MHz (slow_cold), 159.1 MHz (slow_hot) | not met, pending |
+| gustel | held_osc_margin | at least 2 Q codes | 9 | -3 (fast_cold), 1 (slow_cold) | not met, pending |
+| gustel2 | held_center | 2430 to 2450 MHz | 2445.1 MHz | 2431.6 MHz (slow_hot) | met |
+| gustel2 | held_bandwidth | 50 to 70 MHz | 60.8 MHz | 98.1 MHz (slow_hot), 88.7 MHz (fast_hot) | not met, pending |
+| gustel2 | held_ripple | at most 2 dB | 0.59 dB | 1.90 dB (slow_cold) | met |
+| gustel2 | held_osc_margin | at least 2 Q codes | 6 | -7 (fast_cold), -4 (slow_cold) | not met, pending |
+
+The held bandwidth and oscillation margin miss at the far corners because the Q array's line
+current is fixed while the coil's loss rises 3800 ppm/K. Three attempts to shape the line are
+recorded in doc/failures.rst with their held figures at all five corners on both tops. The best
+one-pole figures were 47.4 to 90.0 MHz with at least 7 codes to oscillation (attempt 1), and
+attempts 1 and 2 met the two-pole's held bandwidth at every corner. None landed, because
+attempt 1 broke the Q array's locked step row and its generator missed the wake-up and
+power-down budgets, attempt 2's generator followed the process, and attempt 3's PTAT line
+corrected only about a third of the drift. The rows stay in signoff/pending with these figures. The unit tail's margin at the
+held codes is 231.0 mV at typical and 83.7 mV at its least (slow_hot, two-pole; 83.8 mV
+one-pole).
+
 ## Sign-off time
 
 CI runs the three configurations side by side: the Q array's on one core and each macro's on
@@ -146,7 +178,13 @@ processes when run alone with `signoff sim` (2026-12-22), with the same figures.
 | vgloop | gustel2 | 5 corners | under 0.1 |
 | qarray | gustel_qarray | 40: 8 samples at each of 5 corners | 0.1 to 1.0 |
 
-The trim is the start of every trim, ring-down, wake-up and model run. It keeps one ngspice in
+The trim is the start of every trim, ring-down, wake-up, held and model run. The trim bench
+keeps its codes and figures in `build/trims`, under a digest of the deck without its comment
+lines, the supply, the temperature and the search's code, and a ring-down or wake-up run on the
+same deck takes them from there instead of trimming again (gustel/macro.py,
+tests/test_kept_trim.py); where the trim bench has not finished yet, the run trims for itself.
+The one-pole's ring-down at typical read the same figures either way (`signoff sim`,
+2026-12-22). The trim keeps one ngspice in
 pipe mode for the whole bench run, so the kit and the netlist load once, and it runs the lp-ln
 sign test only where the search reads it, which is 11 of 43 analyses at typical (signoff sim, 2026-12-21). The macro's
 operating points failed direct Newton at every trim point we looked at and ended in dynamic gmin
