@@ -304,9 +304,9 @@ run that covers each.
        translinear generator kept its shape within 0.625 to 0.671 and 1.53 to 1.68 over process
        and rppd, but its level went as R^-3.5. Three attempts are recorded in
        doc/failures.rst and none landed, so the released circuit keeps the fixed line and the
-       held bandwidth and oscillation-margin rows stay in signoff/pending. In the clean-clone CI runs
-       of commit d81cc93 (2026-12-22) the held bandwidth is 4.2 to 159.1 MHz on the one-pole and
-       57.4 to 98.1 MHz on the two-pole.
+       held bandwidth and oscillation-margin rows stay in signoff/pending. In the clean-clone CI run
+       of commit 11dc912 (2026-12-22) the held bandwidth is 4.2 to 159.1 MHz on the one-pole and
+       57.4 to 98.1 MHz on the two-pole, as in the runs of d81cc93 and ab3fe5f.
    * - DR-24
      - high
      - At slow_hot and 1.08 V the Q array's unit tail sits about 80 mV above its saturation edge
@@ -319,7 +319,7 @@ run that covers each.
        under the shaped line (Q array configuration, commit 7e3d14d). Attempt 2 widened the base
        cells alone: 69 mV at 2.6 times, and its configuration ended SIGNOFF PASS (commit
        93c80db). Neither landed with its generator. The held bench prints tail_margin_mv on the
-       released array at its fixed line: 83.8 mV at slow_hot in the same CI runs.
+       released array at its fixed line: 83.8 mV at slow_hot in the same CI run.
    * - DR-27
      - high
      - The benches first planned for this step (a held ring-down on both tops, the detector's
@@ -329,10 +329,10 @@ run that covers each.
      - Only the held bench, AC analyses and one operating point, enters CI. The held wake-up
        transient at -20 C stays in `make drift` for both tops, and every new bench is costed in
        the README's table of runs before it lands.
-     - The README's table of runs per CI. The clean-clone CI runs of commit d81cc93 took 87.7
-       minutes each and 437 and 500 CPU-minutes on a machine that ran every bench two to three
-       times slower than the day before, and two-pole ring-downs passed the 30-minute limit, so
-       the budget is not held (README, "Sign-off time").
+     - The README's table of runs per CI, with the held bench at 0.6 to 0.9 minutes a run on the
+       one-pole and 1.3 to 2.0 on the two-pole. The clean-clone CI run of commit 11dc912 took
+       38.9 minutes and 247.6 CPU-minutes, and that of ab3fe5f 37.4 and 235.5, so the budget of
+       about 200 is not held (README, "Sign-off time").
 
 Also checked and found sound in that review: the coils' mutual admittance and the neutralizing
 need of about 40 to 65 uS, which the neutralizer's range covers (the gustel_coil2 block deck reads

@@ -41,9 +41,12 @@ tank 2 make the tanks load alike.
 
 ## Results, one-pole
 
-The macro figures come from `signoff run signoff/gustel.toml` in the CI run of 2026-12-21 on a
-clean clone of commit 941d8ea (`.ci/run`, 34.9 minutes with all three configurations), which
-ended SIGNOFF PASS. The macro
+The macro figures come from `signoff run signoff/gustel.toml` in the CI run of 2026-12-22 on a
+clean clone of commit 11dc912 (`.ci/run`, 38.9 minutes with all three configurations), which
+ended SIGNOFF OPEN: every row of the specification is met, and the project's held bandwidth and
+held oscillation-margin rows are not (Results, held trim, and signoff/pending). Every figure in
+this table equals that of the CI run of commit 941d8ea, which ended SIGNOFF PASS before the held
+rows came in. The macro
 benches simulate the drawn Q array's extracted netlist and the schematics of the other five
 blocks (transistors with estimated wire loads); the Source column says "extracted array" for
 them. The vgloop deck simulates the bias and input-pair schematics, and the model rows come from
@@ -85,7 +88,10 @@ crossing runs (doc/crossings.md), the drift run (doc/drift.md) and the model's t
 ## Results, two-pole
 
 The two-pole figures come from `signoff run signoff/gustel2.toml` in the same CI run of commit
-941d8ea, which ended SIGNOFF PASS. Its rows are the project's own (signoff/gustel2.limits.toml),
+11dc912, which ended SIGNOFF OPEN on the held rows alone; every row of this table is met. The
+ring-down ratios differ from those of the CI run of commit 941d8ea, because the ring-down's runs
+now end at 203 ns instead of 212 ns and the envelope at 200 ns lies near the numerical floor;
+every other figure is the same. Its rows are the project's own (signoff/gustel2.limits.toml),
 taken from the two-pole plan, because the specification sets no two-pole figures. Both tanks
 simulate the drawn Q array's extracted netlist, the other blocks are schematics with estimated
 wire loads, and the vgloop deck is the one-pole's, because gustel2 hangs the same load on vg_in
@@ -98,7 +104,7 @@ wire loads, and the vgloop deck is the one-pole's, because gustel2 hangs the sam
 | ripple, ripple_corners | at most 1 dB over the centre +-20 MHz | 0.59 dB | 0.61 dB (slow_hot), 0.44 to 0.57 dB (8 samples) | extracted arrays | met |
 | rejection | at least 30 dB at 200 MHz | 33.8 dB | 33.8 dB (typical) | extracted arrays | met |
 | osc_margin | at least 3 Q codes | 6 | 4 (fast_cold) | extracted arrays | met |
-| ringdown | at most 0.1, pulse into tank 1 | 3.2e-8 | 3.7e-6 (slow_cold) | extracted arrays | met |
+| ringdown | at most 0.1, pulse into tank 1 | 2.3e-8 | 4.1e-6 (slow_cold) | extracted arrays | met |
 | wakeup | at most 150 ns | 29.2 ns | 34.1 ns (slow_hot) | extracted arrays | met |
 | vg_loop_pm | at least 45 degrees, settled and at wake-up | 91.3 and 82.5 degrees | 63.5 degrees (slow_cold, wake-up) | schematic | met |
 | pd_current | at most 1 uA at fast_hot | | 0.451 uA (fast_hot, every bit clear) | extracted arrays | met |
@@ -120,7 +126,8 @@ A receiver trims once at 1.20 V and 27 C and holds its codes. The held bench
 1.20 V and 27 C, holds the codes and evaluates the response at the corner's own supply and
 temperature. Its rows are the project's own (signoff/gustel_held.limits.toml,
 signoff/gustel2_held.limits.toml). The figures come from the held bench in the CI run of
-HELDRUN on the extracted arrays and the schematics of the other blocks. The
+commit 11dc912 (2026-12-22), on the extracted arrays and the schematics of the other blocks,
+and the clean-clone runs of commits d81cc93 and ab3fe5f printed the same. The
 codes to oscillation are negative where the held code oscillates itself. Per-corner values are
 in `doc/datasheet.md`, "Held trim".
 
@@ -148,35 +155,48 @@ one-pole).
 ## Sign-off time
 
 CI runs the three configurations side by side: the Q array's on one core and each macro's on
-half of the rest (Makefile). The clean-clone run of commit 941d8ea took 34.9 minutes on this
-machine's 8 cores and 203.5 CPU-minutes of user time (2.5 of system time) in all, against the
-specification's 30-minute aim and a budget of about 200 CPU-minutes, so a 2-core machine would
-need about 105 minutes. Before the two-pole configuration came in, the clean-clone run of commit
-296f531 took 15.8 minutes and 112 CPU-minutes for the other two. The wake-up run stops at
-215 ns on both tops. The ring-down's floor run once stopped at 62 ns to save time, which
-narrowed its check, and it runs over the whole 40 to 200 ns window again (doc/failures.rst,
-"Ring-down floor run"). Earlier runs are in the history of this file.
+half of the rest (Makefile). The clean-clone run of commit 11dc912 (2026-12-22) took 38.9
+minutes on this machine's 8 cores and 247.6 CPU-minutes of user time (3.2 of system time) in
+all, against the specification's 30-minute aim and a budget of about 200 CPU-minutes. The
+budget is not held. The run of commit ab3fe5f, the same benches without the kept trims below,
+took 37.4 minutes and 235.5 CPU-minutes (3.0 of system time), and the run of commit 941d8ea,
+before the held benches and the restored ring-down floor, took 34.9 minutes and 203.5
+CPU-minutes. The kept trims spare 24 trims a CI run (every ring-down and wake-up run of 11dc912
+took its codes from the trim bench), whose own runs took 0.6 to 1.3 minutes on the one-pole and
+2.0 to 5.5 on the two-pole in the same CI run, yet 11dc912's total came out higher than
+ab3fe5f's. CPU time on this machine varies by more than that saving: the two-pole's ring-down at
+typical took 12.8 CPU-minutes alone with its trim and 13.7 without it, and the one-pole's 4.4
+and 5.9 (`signoff sim`, one after the other, 2026-12-22). It also grows with the load: four
+two-pole ring-downs side by side (12 ngspice processes on 8 cores) took 15.7 CPU-minutes a run.
+At 250.8 CPU-minutes a 2-core machine would need about 125 minutes, over CI's 120, less by the
+part of that time that the load of 8 busy cores adds. Two clean-clone runs of commit d81cc93 on the same day took 87.7
+minutes and 437 and 500 CPU-minutes, with every bench two to three times slower than in the
+runs above, and failed on the two-pole's ring-down time-out (doc/failures.rst). The wake-up run
+stops at 215 ns on both tops. The ring-down's floor run once stopped at 62 ns to save time,
+which narrowed its check, and it runs over the whole 40 to 200 ns window again
+(doc/failures.rst, "Ring-down floor run"). Earlier runs are in the history of this file.
 
 The table gives each bench's runs per CI and the wall time of one run inside the CI run of
-941d8ea, with every core loaded, read from the run folders. The two-pole's runs are slower
-than the one-pole's because its netlist holds about twice the devices. The slowest two-pole run,
-a ring-down at slow_hot (12.5 minutes in CI), took 9.6 minutes and 11.5 CPU-minutes in its two
-processes when run alone with `signoff sim` (2026-12-22), with the same figures.
+11dc912, with every core loaded, read from the run folders (first to last file written). The
+two-pole's runs are slower than the one-pole's because its netlist holds about twice the
+devices. The ring-down and wake-up runs took their codes from the trim bench in that run.
 
 | Bench | Configuration | Runs per CI | Minutes a run in CI |
 |---|---|---|---|
-| trim | gustel | 13: 5 corners, 8 samples at typical | 0.4 to 0.9 |
-| ringdown | gustel | 9: 5 corners, 4 samples at typical | 3.4 to 5.4, two processes |
-| wakeup | gustel | 5 corners | 2.7 to 2.8 |
+| trim | gustel | 13: 5 corners, 8 samples at typical | 0.6 to 1.3 |
+| ringdown | gustel | 9: 5 corners, 4 samples at typical | 3.6 to 3.9, three processes |
+| wakeup | gustel | 5 corners | 5.2 to 5.9 |
 | powerdown | gustel | 2: fast_hot, and again under buffer_header_ungated | 0.1 |
 | vgloop | gustel | 5 corners | under 0.1 |
-| model | gustel | 10: 5 corners, and again under qarray_bits_swapped | 0.9 to 1.3, two processes |
-| trim | gustel2 | 18: 5 corners, 8 samples at typical, 5 corners under gustel2_coil2_swapped | 1.1 to 2.9, and 1.4 to 3.5 under the fault |
-| ringdown | gustel2 | 5 corners | 8.6 to 12.5, two processes |
-| wakeup | gustel2 | 5 corners | 6.1 to 7.4 |
-| powerdown | gustel2 | fast_hot | 0.2 |
+| model | gustel | 10: 5 corners, and again under qarray_bits_swapped | 1.9 to 2.5, and 1.1 to 1.4 under the fault, two processes |
+| held | gustel | 5 corners | 0.6 to 0.9 |
+| trim | gustel2 | 18: 5 corners, 8 samples at typical, 5 corners under gustel2_coil2_swapped | 2.0 to 5.5, and 1.8 to 4.3 under the fault |
+| ringdown | gustel2 | 5 corners | 5.4 to 10.7, three processes |
+| wakeup | gustel2 | 5 corners | 6.1 to 7.3 |
+| powerdown | gustel2 | fast_hot | 0.3 |
 | vgloop | gustel2 | 5 corners | under 0.1 |
-| qarray | gustel_qarray | 40: 8 samples at each of 5 corners | 0.1 to 1.0 |
+| held | gustel2 | 5 corners | 1.3 to 2.0 |
+| qarray | gustel_qarray | 40: 8 samples at each of 5 corners | 0.1 to 1.6 |
 
 The trim is the start of every trim, ring-down, wake-up, held and model run. The trim bench
 keeps its codes and figures in `build/trims`, under a digest of the deck without its comment
@@ -194,8 +214,8 @@ The ring-down's pulse and quiet transients keep the 8 ps trapezoidal step that t
 holds, and the floor run repeats the quiet one at 10 ps. The three run to 203 ns, each in its own
 ngspice process, so one ring-down takes the wall time of one transient: the two-pole's at
 slow_hot took 7.2 minutes and 12.8 CPU-minutes with `signoff sim` (2026-12-22, with another
-ring-down beside it for its first three minutes), and the one-pole's at typical 1.9 minutes and
-4.4 CPU-minutes alone. The wake-up's single 215 ns transient at 8 ps cannot be split.
+ring-down beside it for its first three minutes), its run at typical 5.4 minutes alone, and the
+one-pole's at typical 1.9 minutes alone, each with its trim. The wake-up's single 215 ns transient at 8 ps cannot be split.
 
 The two-pole's trim (gustel/trim2.py) works the same way over three codes. At typical in the CI
 run of 941d8ea it took 34 responses and 13 sign tests, each sign test an AC analysis of tank 1's

@@ -54,7 +54,8 @@ Each corner trims its own codes. Corners are typical (tt, 1.20 V, 27 C), slow_co
 the fast ones. The table comes from the CI run of `signoff run signoff/gustel.toml` on a clean
 clone of commit 941d8ea (2026-12-21, extracted array), after the input stage was scaled down for
 the in-band P1dB (doc/failures.rst). Every figure but the ring-down ratio equals that of the CI
-run of commit be304f3.
+run of commit be304f3, and every figure equals that of the CI run of commit 11dc912
+(2026-12-22).
 
 | Figure | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -150,8 +151,8 @@ negative when the held code oscillates itself. The held rows are the project's o
 2.440 GHz, bandwidth 50 to 70 MHz, at least 2 codes to oscillation, and for the two-pole a
 ripple of at most 2 dB.
 
-Held figures at each corner, from the held bench in the two clean-clone CI runs of commit d81cc93 (2026-12-22), which
-printed the same values, on the
+Held figures at each corner, from the held bench in the clean-clone CI run of commit 11dc912
+(2026-12-22), whose values the runs of commits d81cc93 and ab3fe5f printed too, on the
 extracted array and the schematics of the other blocks. The tail margin is the unit tail's
 Vds - Vdsat at the held codes, from the operating point without the signal.
 
@@ -356,8 +357,10 @@ mode with net negative conductance shows in an AC analysis.
 
 ### Trimmed figures at each corner
 
-From `signoff run signoff/gustel2.toml` in the CI run of commit 941d8ea (2026-12-21) (both Q arrays extracted, the other blocks
-schematics with estimated wire loads).
+From `signoff run signoff/gustel2.toml` in the CI run of commit 11dc912 (2026-12-22) (both Q
+arrays extracted, the other blocks schematics with estimated wire loads). Every figure but the
+ring-down ratio equals that of the CI run of commit 941d8ea, whose ring-down runs ended at 212 ns
+instead of 203 ns; the envelope at 200 ns lies near the numerical floor.
 
 | Figure | typical | slow_cold | slow_hot | fast_cold | fast_hot |
 |---|---|---|---|---|---|
@@ -371,7 +374,7 @@ schematics with estimated wire loads).
 | Q codes to the first that oscillates | 6 | 5 | 6 | 4 | 6 |
 | Active power (mW) | 9.19 | 6.85 | 8.19 | 10.45 | 12.05 |
 | Noise figure, estimate (dB) | 15.1 | 13.2 | 17.5 | 12.4 | 16.9 |
-| Ring-down ratio, 200 ns over 40 ns | 3.2e-8 | 3.7e-6 | 1.5e-8 | 2.8e-6 | 1.2e-7 |
+| Ring-down ratio, 200 ns over 40 ns | 2.3e-8 | 4.1e-6 | 1.7e-8 | 2.8e-6 | 9.4e-8 |
 | Wake-up to within 1 dB (ns) | 29.2 | 31.7 | 34.1 | 26.6 | 28.9 |
 
 The 8 mismatch samples at typical trim to fc 13 or 14, qc 19 or 20 and nc 3, with centres of
