@@ -157,24 +157,27 @@ one-pole).
 CI runs the three configurations side by side: the Q array's on one core and each macro's on
 half of the rest (Makefile). The clean-clone run of commit 11dc912 (2026-12-22) took 38.9
 minutes on this machine's 8 cores and 247.6 CPU-minutes of user time (3.2 of system time) in
-all, against the specification's 30-minute aim and a budget of about 200 CPU-minutes. The
-budget is not held. The run of commit ab3fe5f, the same benches without the kept trims below,
-took 37.4 minutes and 235.5 CPU-minutes (3.0 of system time), and the run of commit 941d8ea,
-before the held benches and the restored ring-down floor, took 34.9 minutes and 203.5
-CPU-minutes. The kept trims spare 24 trims a CI run (every ring-down and wake-up run of 11dc912
-took its codes from the trim bench), whose own runs took 0.6 to 1.3 minutes on the one-pole and
-2.0 to 5.5 on the two-pole in the same CI run, yet 11dc912's total came out higher than
-ab3fe5f's. CPU time on this machine varies by more than that saving: the two-pole's ring-down at
-typical took 12.8 CPU-minutes alone with its trim and 13.7 without it, and the one-pole's 4.4
-and 5.9 (`signoff sim`, one after the other, 2026-12-22). It also grows with the load: four
-two-pole ring-downs side by side (12 ngspice processes on 8 cores) took 15.7 CPU-minutes a run.
-At 250.8 CPU-minutes a 2-core machine would need about 125 minutes, over CI's 120, less by the
-part of that time that the load of 8 busy cores adds. Two clean-clone runs of commit d81cc93 on the same day took 87.7
-minutes and 437 and 500 CPU-minutes, with every bench two to three times slower than in the
-runs above, and failed on the two-pole's ring-down time-out (doc/failures.rst). The wake-up run
-stops at 215 ns on both tops. The ring-down's floor run once stopped at 62 ns to save time,
-which narrowed its check, and it runs over the whole 40 to 200 ns window again
-(doc/failures.rst, "Ring-down floor run"). Earlier runs are in the history of this file.
+all, against the specification's 30-minute aim and a budget of about 200 CPU-minutes. The budget
+is not held. A clean-clone run of commit 217df9a, which changed only the docs and
+signoff/pending after 11dc912, printed the same figures and took 48.8 minutes and 307.3
+CPU-minutes (3.7 of system time) on the same machine. The run of commit ab3fe5f, the same
+benches without the kept trims below, took 37.4 minutes and 235.5 CPU-minutes (3.0 of system
+time), and the run of commit 941d8ea, before the held benches and the restored ring-down floor,
+took 34.9 minutes and 203.5 CPU-minutes. The kept trims spare 24 trims a CI run (every ring-down
+and wake-up run of 11dc912 took its codes from the trim bench), whose own runs took 0.6 to 1.3
+minutes on the one-pole and 2.0 to 5.5 on the two-pole in the same CI run, yet 11dc912's total
+came out higher than ab3fe5f's. CPU time on this machine varies by more than that saving: the
+two-pole's ring-down at typical took 12.8 CPU-minutes alone with its trim and 13.7 without it,
+and the one-pole's 4.4 and 5.9 (`signoff sim`, one after the other, 2026-12-22). It also grows
+with the load: four two-pole ring-downs side by side (12 ngspice processes on 8 cores) took 15.7
+CPU-minutes a run. At 250.8 CPU-minutes a 2-core machine would need about 125 minutes, and at
+311 about 155, over CI's 120 either way, less by the part of that time that the load of 8 busy
+cores adds. Two clean-clone runs of commit d81cc93 on the same day took 87.7 minutes and 437 and
+500 CPU-minutes, with every bench two to three times slower than in the runs above, and failed
+on the two-pole's ring-down time-out (doc/failures.rst). The wake-up run stops at 215 ns on both
+tops. The ring-down's floor run once stopped at 62 ns to save time, which narrowed its check,
+and it runs over the whole 40 to 200 ns window again (doc/failures.rst, "Ring-down floor run").
+Earlier runs are in the history of this file.
 
 The table gives each bench's runs per CI and the wall time of one run inside the CI run of
 11dc912, with every core loaded, read from the run folders (first to last file written). The
