@@ -22,10 +22,14 @@ ROW_CENTRE = 2440.0
 ROW_BANDWIDTH = 60.0
 
 # The ring-down and wake-up benches start from the trim. Where the trim bench has already run on
-# the same deck, they take its codes and figures from here instead of trimming again, which saves
-# one trim a run (about 1.7 CPU-minutes of the two-pole's). The file's name is a digest of all
-# that decides the trim, so a changed deck, corner or search code finds no file.
-KEPT_TRIMS = spice.ROOT / "build" / "trims"
+# the same deck in the same signoff run, they take its codes and figures instead of trimming
+# again, which saves one trim a run (about 1.7 CPU-minutes of the two-pole's). The trims are kept
+# in the signoff run's own spec folder (spec/trims beside spec/BENCH/CORNER), which signoff empties
+# at the start of every run, so nothing is taken from an earlier run; outside signoff nothing is
+# kept. The file's name is a digest of all that decides the trim, so another deck, corner or
+# search code finds no file.
+KEPT_FOLDER = "trims"
+RUN_FOLDER = "spec"
 TRIM_SOURCES = ("gustel/macro.py", "gustel/macro2.py", "gustel/trim.py", "gustel/trim2.py",
                 "gustel/measure.py", "gustel/spice.py")
 
@@ -219,7 +223,8 @@ class Macro:
         same deck, else a trim here, which is then kept for the next bench."""
         kept = self.kept_trim()
         if kept is not None:
-            print("note: codes and figures from a trim of the same deck kept in build/trims")
+            print(f"note: codes and figures from the trim of the same deck in this signoff run "
+                  f"({self.kept_path().parent})")
             return kept
         _, result = self.trim()
         codes = self.codes_of(result)
@@ -245,20 +250,29 @@ class Macro:
             digest.update((spice.ROOT / source).read_bytes() + b"\0")
         return digest.hexdigest()
 
+    def kept_path(self):
+        """Where this deck's trim is kept in the signoff run, or None outside a signoff run."""
+        run = self.session.folder.parent.parent
+        if run.name != RUN_FOLDER:
+            return None
+        return run / KEPT_FOLDER / f"{self.trim_key()}.json"
+
     def keep_trim(self, codes, figures):
-        """Keep a trim for later benches on the same deck; written whole, because benches of
-        one corner may run side by side."""
-        KEPT_TRIMS.mkdir(parents=True, exist_ok=True)
-        path = KEPT_TRIMS / f"{self.trim_key()}.json"
+        """Keep a trim for later benches of this signoff run on the same deck; written whole,
+        because benches of one corner may run side by side."""
+        path = self.kept_path()
+        if path is None:
+            return
+        path.parent.mkdir(parents=True, exist_ok=True)
         partial = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
         partial.write_text(json.dumps({"codes": [int(code) for code in codes],
                                        "figures": {name: float(value) for name, value in figures.items()}}))
         os.replace(partial, path)
 
     def kept_trim(self):
-        """The kept codes and figures of a trim of this deck, or None."""
-        path = KEPT_TRIMS / f"{self.trim_key()}.json"
-        if not path.exists():
+        """The kept codes and figures of a trim of this deck in this signoff run, or None."""
+        path = self.kept_path()
+        if path is None or not path.exists():
             return None
         try:
             kept = json.loads(path.read_text())

@@ -1,8 +1,8 @@
-"""The trim kept for later benches: found only for the same deck, corner and search."""
+"""The trim kept for later benches: found only in the same signoff run, for the same deck, corner
+and search."""
 
 import pytest
 
-from gustel import macro as macro_module
 from gustel import spice
 from gustel.macro import Macro
 from gustel.macro2 import Macro2
@@ -17,12 +17,13 @@ def kept(tmp_path, monkeypatch):
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "GUSTEL_QARRAY",
                 "SPICE_USERINIT_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         monkeypatch.delenv(key, raising=False)
-    monkeypatch.setattr(macro_module, "KEPT_TRIMS", tmp_path / "trims")
     return tmp_path
 
 
 def session(folder, corner="typical", top="gustel"):
-    return spice.Session(folder=folder, corner=corner, top=top)
+    """A bench's run folder as signoff lays it out: RUN/spec/BENCH/CORNER, with folder given as
+    RUN/BENCH."""
+    return spice.Session(folder=folder.parent / "spec" / folder.name / corner, corner=corner, top=top)
 
 
 def test_a_kept_trim_comes_back_whole(kept):
@@ -71,7 +72,7 @@ def test_the_two_pole_has_keys_of_its_own(kept):
 def test_an_unreadable_kept_trim_trims_again(kept, capsys):
     one = Macro(session(kept / "trim"))
     one.keep_trim(CODES, FIGURES)
-    path = macro_module.KEPT_TRIMS / f"{one.trim_key()}.json"
+    path = one.kept_path()
     path.write_text('{"codes": [15')
     assert one.kept_trim() is None
     assert "unreadable" in capsys.readouterr().out
@@ -81,4 +82,18 @@ def test_a_kept_trim_is_written_whole(kept):
     one = Macro(session(kept / "trim"))
     one.keep_trim(CODES, FIGURES)
     # no partial file stays behind
-    assert [path.suffix for path in macro_module.KEPT_TRIMS.iterdir()] == [".json"]
+    assert [path.suffix for path in one.kept_path().parent.iterdir()] == [".json"]
+
+
+def test_nothing_is_kept_outside_a_signoff_run(kept):
+    # make's runs use build/run, which is no bench folder of a signoff run
+    one = Macro(spice.Session(folder=kept / "build" / "run", corner="typical"))
+    assert one.kept_path() is None
+    one.keep_trim(CODES, FIGURES)
+    assert one.kept_trim() is None
+    assert not (kept / "trims").exists() and not (kept / "build" / "trims").exists()
+
+
+def test_another_signoff_run_finds_nothing(kept):
+    Macro(session(kept / "first" / "trim")).keep_trim(CODES, FIGURES)
+    assert Macro(session(kept / "second" / "ringdown")).kept_trim() is None

@@ -202,12 +202,15 @@ devices. The ring-down and wake-up runs took their codes from the trim bench in 
 | qarray | gustel_qarray | 40: 8 samples at each of 5 corners | 0.1 to 1.6 |
 
 The trim is the start of every trim, ring-down, wake-up, held and model run. The trim bench
-keeps its codes and figures in `build/trims`, under a digest of the deck without its comment
-lines, the supply, the temperature and the search's code, and a ring-down or wake-up run on the
-same deck takes them from there instead of trimming again (gustel/macro.py,
-tests/test_kept_trim.py); where the trim bench has not finished yet, the run trims for itself.
-The one-pole's ring-down at typical read the same figures either way (`signoff sim`,
-2026-12-22). The trim keeps one ngspice in
+keeps its codes and figures in the signoff run's own folder (`spec/trims`, which signoff empties
+at the start of every run), under a digest of the deck without its comment lines, the supply,
+the temperature and the search's code, and a ring-down or wake-up run of the same signoff run on
+the same deck takes them from there instead of trimming again (gustel/macro.py,
+tests/test_kept_trim.py). Where the trim bench has not finished yet, the run trims for itself,
+and runs outside signoff keep nothing. The one-pole's ring-down at typical read the same figures
+either way (`signoff sim`, 2026-12-22). In the CI runs of 11dc912 and 217df9a the trims were kept
+in `build/trims` instead, which outlived a run; a clean clone starts without that folder, so
+those runs took every kept trim from their own trim bench. The trim keeps one ngspice in
 pipe mode for the whole bench run, so the kit and the netlist load once, and it runs the lp-ln
 sign test only where the search reads it, which is 11 of 43 analyses at typical (signoff sim, 2026-12-21). The macro's
 operating points failed direct Newton at every trim point we looked at and ended in dynamic gmin
