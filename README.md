@@ -210,7 +210,10 @@ tests/test_kept_trim.py). Where the trim bench has not finished yet, the run tri
 and runs outside signoff keep nothing. The one-pole's ring-down at typical read the same figures
 either way (`signoff sim`, 2026-12-22). In the CI runs of 11dc912 and 217df9a the trims were kept
 in `build/trims` instead, which outlived a run; a clean clone starts without that folder, so
-those runs took every kept trim from their own trim bench. The trim keeps one ngspice in
+those runs took every kept trim from their own trim bench. The clean-clone run of commit
+d95502d, with the trims kept in the run's folder, took 47.9 minutes and 312.6 CPU-minutes (3.5
+of system time), took every ring-down's and wake-up's codes from its own trim bench, and printed
+the same figures as the run of 11dc912. The trim keeps one ngspice in
 pipe mode for the whole bench run, so the kit and the netlist load once, and it runs the lp-ln
 sign test only where the search reads it, which is 11 of 43 analyses at typical (signoff sim, 2026-12-21). The macro's
 operating points failed direct Newton at every trim point we looked at and ended in dynamic gmin
